@@ -1,0 +1,82 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lean_pass: pass device MP, discharge MDIS (gate on VREF), floor sink IMIN} -200 -260 0 0 0.5 0.5 {}
+C {iopin.sym} -160 -200 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -160 -180 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -160 -160 0 0 {name=p3 lab=VREF}
+C {iopin.sym} -160 -140 0 0 {name=p4 lab=VBN}
+C {iopin.sym} -160 -120 0 0 {name=p5 lab=G}
+C {iopin.sym} -160 -100 0 0 {name=p6 lab=VOUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MP
+L=0.45
+W=380
+nf=19
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 120 -30 120 -60 {lab=VIN}
+C {lab_pin.sym} 120 -60 1 0 {name=lMP_S sig_type=std_logic lab=VIN}
+N 80 0 40 0 {lab=G}
+C {lab_pin.sym} 40 0 0 0 {name=lMP_G sig_type=std_logic lab=G}
+N 120 30 120 60 {lab=VOUT}
+C {lab_pin.sym} 120 60 3 0 {name=lMP_D sig_type=std_logic lab=VOUT}
+N 120 0 160 0 {lab=VIN}
+C {lab_pin.sym} 160 0 0 1 {name=lMP_B sig_type=std_logic lab=VIN}
+T {pass: 249 uA at ss 0 C with G at 0.15 V, VSD 0.1 V; L 0.45 leaks 9 nA at tt (VSG = 0) and keeps the gate at 1.5 pF for the load step} 160 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MDIS
+L=0.55
+W=1400
+nf=70
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 540 -30 540 -60 {lab=VOUT}
+C {lab_pin.sym} 540 -60 1 0 {name=lMDIS_S sig_type=std_logic lab=VOUT}
+N 500 0 460 0 {lab=VREF}
+C {lab_pin.sym} 460 0 0 0 {name=lMDIS_G sig_type=std_logic lab=VREF}
+N 540 30 540 60 {lab=VSS}
+C {lab_pin.sym} 540 60 3 0 {name=lMDIS_D sig_type=std_logic lab=VSS}
+N 540 0 580 0 {lab=VOUT}
+C {lab_pin.sym} 580 0 0 1 {name=lMDIS_B sig_type=std_logic lab=VOUT}
+T {discharge: own well on VOUT; at VSG = 0 it sinks 2.5 uA at ff 70 C (MP leaks 1.7 to 2.5 uA there) but only 22 nA at tt; L 0.55 for the best ff/tt leak ratio} 580 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 0 0 0 {name=MIMIN
+L=4
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 960 -30 960 -60 {lab=VOUT}
+C {lab_pin.sym} 960 -60 1 0 {name=lMIMIN_D sig_type=std_logic lab=VOUT}
+N 920 0 880 0 {lab=VBN}
+C {lab_pin.sym} 880 0 0 0 {name=lMIMIN_G sig_type=std_logic lab=VBN}
+N 960 30 960 60 {lab=VSS}
+C {lab_pin.sym} 960 60 3 0 {name=lMIMIN_S sig_type=std_logic lab=VSS}
+N 960 0 1000 0 {lab=VSS}
+C {lab_pin.sym} 1000 0 0 1 {name=lMIMIN_B sig_type=std_logic lab=VSS}
+T {IMIN: 6 VBN units (30 nA), MP's floor at no load (compensation design point)} 1000 45 0 0 0.2 0.2 {}
