@@ -23,12 +23,12 @@ meas tran tlast when err=0.015 cross=last
 meas tran iend avg i(vrep) from=18.5m to=19m
 let iref_na = abs(iend) * 1e9
 print iref_na
-let settle_ms = (tlast - tr) * 1000
-if settle_ms < 0
-  let settle_ms = 0
-end
-* never settled (still out at the end): no value
+* never settled (still out at the end): no value; tlast is only read when VOUT settled
 if errend < 0.015
+  let settle_ms = (tlast - tr) * 1000
+  if settle_ms < 0
+    let settle_ms = 0
+  end
   print settle_ms
 end
 .endc

@@ -1138,7 +1138,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 3120 0 0 {name=MTD0
 L=20
 W=0.42
 nf=1
-mult=31
+mult=47
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1156,12 +1156,12 @@ N 1380 3150 1380 3180 {lab=td1}
 C {lab_pin.sym} 1380 3180 3 0 {name=lMTD0_D sig_type=std_logic lab=td1}
 N 1380 3120 1420 3120 {lab=VIN}
 C {lab_pin.sym} 1420 3120 0 1 {name=lMTD0_B sig_type=std_logic lab=VIN}
-T {VTR diode: 31 trim units (3 x 0.42/20 in series) in parallel} 1420 3165 0 0 0.2 0.2 {}
+T {VTR diode: 47 trim units (3 x 0.42/20 in series) in parallel: I_u = I0/188, 2.0 mV a code with the OTA's g_mb (3.05 mV with 31)} 1420 3165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3380 0 0 {name=MTD1
 L=20
 W=0.42
 nf=1
-mult=31
+mult=47
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1183,7 +1183,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3380 0 0 {name=MTD2
 L=20
 W=0.42
 nf=1
-mult=31
+mult=47
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

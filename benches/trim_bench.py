@@ -1,0 +1,82 @@
+"""LEAN trim bench: one mismatch sample, trimmed as in production, then read at the corner.
+
+signoff runs this once for each corner and sample, with $SIGNOFF_HEADER (the corner's models,
+its mismatch draw, temperature and parameters) and $SIGNOFF_NETLIST (the cells). Two ngspice
+runs share that header, so they see the same die:
+  1. the untrimmed reading: code 0, 10 uA, at 27 C and VIN 0.9 V whatever the corner;
+  2. the trimmed run: the code that lean.trim picks from that reading, at the corner itself.
+It prints vos_untrimmed_mv (signed), code, and vos_trimmed_mv = |VOUT - VREF| in mV, and exits
+non-zero when a simulation or the solver fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from lean import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+
+MEASURE = """
+.control
+tran 1u 3m
+meas tran vout avg v(vout) from=2.5m to=3m
+meas tran vref avg v(vrefs) from=2.5m to=3m
+meas tran vpp pp v(vout) from=2.5m to=3m
+.endc
+.end
+"""
+
+
+def fixture():
+    """The shared bench fixture with its .include made absolute."""
+    text = (ROOT / "benches" / "common.inc").read_text()
+    return text.replace(".include ../spice/lean_ldo.spice", f'.include "{ROOT}/spice/lean_ldo.spice"')
+
+
+def simulate(name, folder, header, netlist, extra):
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* LEAN trim bench, {name} run",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        fixture(),
+        ".param iload=10u cload=50p",
+        # after the fixture's defaults, so that these win
+        *extra,
+        "VIN vin 0 pwl(0 0 100u {vdd})",
+        "XDUT vin 0 vref vout vout t4 t3 t2 t1 t0 lean_ldo",
+        "IL vout 0 pwl(0 0 150u 0 250u {iload})",
+        MEASURE,
+    ]))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    values = {key.lower(): value for key, value in VALUE.findall(done.stdout)}
+    missing = [key for key in ("vout", "vref", "vpp") if key not in values]
+    if done.returncode or missing or re.search(r"(?m)^\s*(Error|.*failed!)", done.stdout):
+        sys.exit(f"trim_bench: the {name} run failed (see {folder}/{name}.log)")
+    if float(values["vpp"]) > 1e-3:
+        sys.exit(f"trim_bench: in the {name} run VOUT is not still ({float(values['vpp']) * 1e3:.3g} mV peak to peak)")
+    return values["vout"], values["vref"]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    # The untrimmed reading is taken at 27 C and 0.9 V on this corner's die: the last .temp and
+    # .param vdd win over the header's.
+    vout, vref = simulate("untrimmed", folder, header, netlist, [".temp 27", ".param vdd=0.9"])
+    code = trim.code(vout, vref)
+    pins = dict(zip(trim.PINS, trim.bits(code)))
+    vout_t, vref_t = simulate("trimmed", folder, header, netlist,
+                              [".param " + " ".join(f"{pin}={bit}" for pin, bit in pins.items())])
+    print(f"vos_untrimmed_mv = {(float(vout) - float(vref)) * 1e3:.6g}")
+    print(f"code = {code}")
+    print(f"vos_trimmed_mv = {abs(float(vout_t) - float(vref_t)) * 1e3:.6g}")
+
+
+if __name__ == "__main__":
+    main()
