@@ -13,8 +13,8 @@ C {iopin.sym} -160 -120 0 0 {name=p5 lab=G}
 C {iopin.sym} -160 -100 0 0 {name=p6 lab=VOUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MP
 L=0.45
-W=380
-nf=19
+W=400
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -33,7 +33,7 @@ N 120 30 120 60 {lab=VOUT}
 C {lab_pin.sym} 120 60 3 0 {name=lMP_D sig_type=std_logic lab=VOUT}
 N 120 0 160 0 {lab=VIN}
 C {lab_pin.sym} 160 0 0 1 {name=lMP_B sig_type=std_logic lab=VIN}
-T {pass: 249 uA at ss 0 C with G at 0.15 V, VSD 0.1 V; L 0.45 leaks 9 nA at tt (VSG = 0) and keeps the gate at 1.5 pF for the load step} 160 45 0 0 0.2 0.2 {}
+T {pass: 260 uA at ss 0 C with G at 0.15 V, VSD 0.1 V; L 0.45 leaks 9 nA at tt (VSG = 0) and keeps the gate at 1.5 pF for the load step} 160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MDIS
 L=0.55
 W=1400

@@ -15,7 +15,7 @@
 
 Vblk vin 0 PWL(0 0 100u {vdd})
 X1 vin 0 vbp vcp vbn vcn vtr lean_iref
-X2 vin 0 vtr t4 t3 t2 t1 t0 fp fn lean_trim
+X2 vin 0 vtr vcp t4 t3 t2 t1 t0 fp fn lean_trim
 Vfp fp 0 {vfold}
 Vfn fn 0 {vfold}
 * code counter: bit i toggles every 2^i slots

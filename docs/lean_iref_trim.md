@@ -20,8 +20,10 @@ Ports: VIN VSS VBP VCP VBN VCN VTR. Resistorless self-cascode (SCM) subthreshold
 - VCN leg (I0/2): nfet_01v8_lvt 4/1 (the cascode unit) over five 0.42/20 in series (triode);
   VCP leg (I0/2): pfet_01v8_lvt 8/1 under one 0.42/10. In weak inversion the cascode's
   source sits at U_T ln[(1 + S_top/S_bottom) S_c I_leg / (S_top I0)], about 6 to 7 U_T.
-- VTR leg (I0/4, four VBN units in series) into a diode of 31 trim units: I_u = I0/112.5,
-  a plain mirror (see "VTR tracking").
+- VTR leg (I0/4, four VBN units in series) into a diode of 47 trim units: I_u = I0/188,
+  a plain mirror (see "VTR tracking"). The diode had 31 units when the tables below were
+  run (I_u = I0/112.5); 47 set the step to 2.0 mV a code against the OTA's own g_mb (see the
+  design notes). The I_u column below is for 31 units; scale it by 31/47.
 - Start-up: MIM cap CS (8x8 um) from VIN to Z, MSU (pfet_01v8_lvt 1/4, gate at VIN: its
   off-state leak pulls Z up), MSD (nfet_01v8 0.42/4 on VBN) holds Z at VSS once running,
   MSI (nfet_01v8 0.42/1, gate Z) pulls VBP down while Z is high.
@@ -81,7 +83,7 @@ g_mb of this device at 5 nA is 38 nS, not 45 nS; I_u = 38 pA (37 diode units) wo
 
 ## lean_trim
 
-Ports: VIN VSS VTR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FP FN.
+Ports: VIN VSS VTR VCP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FP FN.
 
 - Unit: three pfet_01v8_lvt 0.42/20 in series (0.42/60), gate VTR. The long unit keeps its
   VSG at 45 to 70 pA above about 0.1 V at ff 70 C, where a 4/4 lvt device leaks 0.37 nA at
@@ -91,6 +93,10 @@ Ports: VIN VSS VTR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FP FN.
   TRIMi, FN switch gate = TRIMi. Bit 4: 16 units, the other way round. One fixed unit to FN
   through an always-on switch of the same size.
 - One inverter per bit: pfet_01v8_lvt 0.42/4 and nfet_01v8_lvt 0.42/4.
+- Added after the tables below were run: a cascode per bit (pfet_01v8_lvt 0.42/4, m = the
+  bit's units, gate VCP) between the units and the switches, so the units' drains sit at VCP
+  plus a small VSG whatever FP, FN or the switches do. `trim_step.sp` rerun with it at tt,
+  ss 0 C 0.8 V and ff 70 C 1.0 V: step / I_u 2.000, 2.000 and 1.999 (min 1.998, max 2.001).
 
 Step (`trim_step.sp`, VTR from lean_iref, FP = FN = 0.2 V, TRIM pins from VIN-level pulse
 sources through 10 kOhm, one code per 0.4 ms):
