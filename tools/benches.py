@@ -4,8 +4,9 @@
     python3 tools/benches.py table CONFIG DIR    one table from DIR/BENCH.log and DIR/BENCH.rc
 
 Each log is what 'signoff sim CONFIG BENCH --corner tt' printed, each .rc its exit status. The
-table has a line 'bench [conditions]: figure = value' for each figure, and says which bench
-failed; the exit status is 1 if any did (or left no log), else 0.
+table has a line 'bench [conditions]: figure = value' for each figure, says which rows
+missed, and which bench failed (a run that gave no figures, or no log); the exit status is 1
+if any bench failed, else 0. A missed row is a result, not a failure: signoff/pending lists it.
 """
 
 import re
@@ -36,8 +37,9 @@ def table(config, folder):
             failed.append(name)
             continue
         status = rc.read_text().strip()
-        shown = 0
-        # signoff sim prints 'BENCH CORNER [conditions]: name=value, name=value' for each run group
+        shown, broken, missed = 0, 0, []
+        # signoff sim prints 'BENCH CORNER [conditions]: name=value, name=value' for each run group,
+        # or the run's fault in place of the figures
         for line in log.read_text(errors="replace").splitlines():
             match = re.fullmatch(rf"{re.escape(name)} (\S+(?: [^:]*)?): (.*)", line)
             if not match:
@@ -46,13 +48,19 @@ def table(config, folder):
             if all(len(pair) == 2 and re.fullmatch(r"\w+", pair[0]) for pair in pairs):
                 for figure, value in pairs:
                     print(f"{name:<12} {match[1]:<24} {figure} = {value}")
+                shown += 1
             else:
                 print(f"{name:<12} {match[1]:<24} {match[2]}")
-            shown += 1
+                broken += 1
         for line in log.read_text(errors="replace").splitlines():
             if row := re.fullmatch(r"row (\S+), ([^:]+): .*", line):
                 print(f"{name:<12} {'':<24} row {row[1]}: {row[2]}")
-        if status != "0":
+                if row[2].startswith("not measured"):
+                    broken += 1
+                elif row[2].startswith("missed"):
+                    missed.append(row[1])
+        # A row that misses is a result (signoff/pending lists it); a run that gave no figures is a failure.
+        if status != "0" and (broken or not missed):
             last = [line for line in log.read_text(errors="replace").splitlines() if line.strip()][-1:]
             print(f"{name:<12} {'':<24} FAILED: signoff sim exit status {status}; see {log}")
             if last and not shown:
@@ -61,6 +69,8 @@ def table(config, folder):
         elif not shown:
             print(f"{name:<12} {'':<24} FAILED: no figures in {log}")
             failed.append(name)
+        elif status != "0":
+            print(f"{name:<12} {'':<24} missed: {', '.join(missed)} (see signoff/pending)")
     if failed:
         print(f"{len(failed)} of {len(benches(config))} benches failed: {', '.join(failed)}")
     return int(bool(failed))
