@@ -71,7 +71,8 @@ load switched on after it; the stb and noise benches' load current collapses bel
 unless VOUT regulates.
 
 ## Quiescent current 184 nA at tt
-First cut: iq read 184 nA against the 150 nA row; lean_pass alone drew 124 nA. Cause: MP and
+First cut: iq read 184 nA against the 150 nA row (`signoff sim ... iq --corner tt`,
+schematic); lean_pass alone drew 124 nA (a design deck with one supply a block). Cause: MP and
 MDIS were pfet_01v8_lvt at L = 0.35 um, a short bin that leaks 38 nA (MP, W 200) and 91 nA
 (MDIS, same size, 0.7 V across it) at VSG = 0 at tt. Fix: MDIS at L 0.55 um, where the leak at
 ff 70 C over the leak at tt is largest (150), sized W 1400 to sink MP's ff 70 C leak at VREF
@@ -80,11 +81,12 @@ ff 70 C over the leak at tt is largest (150), sized W 1400 to sink MP's ff 70 C 
 
 ## Load step: the larger MP's gate slowed G
 With MP at L 0.55, W 660 (363 um2 of gate) the undershoot rose from 72 to 105 mV at tt and
-the overshoot to 132 mV. Cause: the step's first microseconds move G through Cc2 and then by
+the overshoot to 132 mV (`signoff sim ... step --corner tt`, schematic). Cause: the step's first microseconds move G through Cc2 and then by
 stage 2's pull-down, whose charge grows with G's capacitance. Fix: MP at L 0.45 um (half the
 gate), Cc2 kept at 1 pF (a larger Cc2 made it worse: 97 mV at 3.6 pF), stage 2's pull-up and
 base pull-down raised to 30 nA, and the mirror diode MS2 made small (0.5/0.5) so N2 follows.
-Undershoot 79.1 mV at tt, 75.9 at ss 0 C, 47.4 at ff 70 C.
+Undershoot 79.1 mV at tt, 75.9 at ss 0 C, 47.4 at ff 70 C (`signoff sim signoff/lean.toml
+step`, schematic).
 
 ## Trim step 3.05 mV a code
 With 31 trim units in the VTR diode (I_u = I0/112.5, about 45 pA) the regulator moved 3.05 mV
@@ -94,12 +96,13 @@ the 45 nS the unit was sized for. Fix: 47 units in the diode (I_u = I0/188); the
 spread is F4's: VTR is a plain mirror.
 
 ## Overshoot on load release, first attempt (second review, case 2)
-The step bench reads 92 mV of overshoot at tt on the 200 uA to 1 uA release. Cause: only the
+The step bench reads 92 mV of overshoot at tt on the 200 uA to 1 uA release (`signoff run`,
+schematic). Cause: only the
 pull-up MS4 (30 nA) raises G, so MP keeps pushing current into VOUT until the rise couples
 back through Cc2. Attempt 1 (not kept): a quasi-floating-gate pull-up, MS4's gate coupled
 from N2 through a MIM capacitor and held at VBP by an lvt device at VSG = 0, so that MS4's
 current rises exponentially when O1 rises. At tt it cut the undershoot to 39 mV and the
-overshoot to 32 mV; at ss 0 C the undershoot rose to 100 mV (MS4 at L 1 carries less there),
+overshoot to 32 mV (`signoff sim` on a design copy, schematic); at ss 0 C the undershoot rose to 100 mV (MS4 at L 1 carries less there),
 and with MS4 at L 4 and more coupling the loop oscillated at tt (150 mV peak to peak).
 
 Attempt 2 (not kept): a bounded class-AB pull-up. MS4 (lvt 12/2) mirrors a PMOS diode whose
