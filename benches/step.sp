@@ -22,9 +22,10 @@ let dvdt = deriv(v(vout))
 meas tran tc when dvdt=0 rise=1 from=2.0005m to=3m
 let t_catch_us = (tc - 2m) * 1e6
 meas tran vpp0 pp v(vout) from=1.8m to=2m
-* the settled start must be a regulated one
-if abs(v0 - 0.0) > 0.3
-  if vpp0 < 1e-3
+meas tran vr avg v(vrefs) from=1.8m to=2m
+* the settled start and end must be regulated ones: within 50 mV of VREF, the start still
+if abs(v0 - vr) < 0.05
+  if abs(vend - vr) < 0.05 and vpp0 < 1e-3
     print undershoot_mv overshoot_mv t_catch_us
   end
 end
