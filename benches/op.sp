@@ -7,9 +7,7 @@
 *   g_top_mv:       VIN - G (MP's gate drive)
 .include common.inc
 .param vref=0.7 iload=10u cload=50p
-VIN vin 0 pwl(0 0 100u {vdd})
-XDUT vin 0 vref vout vout t4 t3 t2 t1 t0 lean_ldo
-IL vout 0 pwl(0 0 150u 0 250u {iload})
+.include reading.inc
 * the thermal voltage at the run's temperature, as a node
 BUT ut 0 V = 8.617333e-5 * (temper + 273.15)
 RUT ut 0 1meg

@@ -1,10 +1,7 @@
 * LEAN reg: untrimmed |VOUT - VREF| at 10 uA, VREF {vref}, code 0, from a VIN ramp
 .include common.inc
 .param vref=0.7 iload=10u cload=50p
-VIN vin 0 pwl(0 0 100u {vdd})
-XDUT vin 0 vref vout vout t4 t3 t2 t1 t0 lean_ldo
-* the load starts once VIN is up
-IL vout 0 pwl(0 0 150u 0 250u {iload})
+.include reading.inc
 .control
 tran 1u 3m
 meas tran vavg avg v(vout) from=2.5m to=3m

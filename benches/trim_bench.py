@@ -31,25 +31,18 @@ meas tran vpp pp v(vout) from=2.5m to=3m
 """
 
 
-def fixture():
-    """The shared bench fixture with its .include made absolute."""
-    text = (ROOT / "benches" / "common.inc").read_text()
-    return text.replace(".include ../spice/lean_ldo.spice", f'.include "{ROOT}/spice/lean_ldo.spice"')
-
-
 def simulate(name, folder, header, netlist, extra):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([
         f"* LEAN trim bench, {name} run",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        fixture(),
+        f'.include "{ROOT}/benches/common.inc"',
         ".param iload=10u cload=50p",
         # after the fixture's defaults, so that these win
         *extra,
-        "VIN vin 0 pwl(0 0 100u {vdd})",
-        "XDUT vin 0 vref vout vout t4 t3 t2 t1 t0 lean_ldo",
-        "IL vout 0 pwl(0 0 150u 0 250u {iload})",
+        # the same settled reading as the reg and offset benches
+        f'.include "{ROOT}/benches/reading.inc"',
         MEASURE,
     ]))
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
