@@ -77,8 +77,8 @@ startup_ref, and MP's gate on VIN must fail startup; `signoff run` catches both.
 
 `.ci/run` installs what these use (Debian packages, a Python venv with numpy, scipy, pytest
 and matplotlib), checks the EDA tools the machine brings (ngspice, xschem, magic, netgen,
-signoff) and runs `make test`. A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 4 min 30 s to 5 min 12 s on 8
-cores over three runs (the aim is 30 minutes); `signoff run` is about 4 min of it.
+signoff) and runs `make test`. A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 4 min 30 s to 5 min 31 s on 8
+cores over four runs (the aim is 30 minutes); `signoff run` is about 4 min of it.
 
 ## Sign-off
 
