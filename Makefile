@@ -1,9 +1,6 @@
-# LEAN build: netlists, typical-corner benches, tests and sign-off.
-#   make          netlists, then every bench of signoff/lean.toml at tt, and a table of results
-#   make netlist  build/xschem/<name>.spice from each xschem/<name>.sch
-#   make test     pytest, then 'signoff run' on each configuration in signoff/
-#   make venv     build/venv with the package and its test and plot extras
-#   make clean
+# ------------------------------------------------------------------------------------
+# Makefile                   LEAN netlists, benches, tests and sign-off
+# ------------------------------------------------------------------------------------
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -36,17 +33,17 @@ build/xschem/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc
 	  || { status=$$?; cat build/xschem/$*.log >&2; echo "make: xschem exit status $$status on $<" >&2; exit 1; }
 	@test -s $@ || { cat build/xschem/$*.log >&2; echo "make: xschem wrote no netlist $@ for $<" >&2; exit 1; }
 
-# ---- benches at the typical corner, logs in build/sim/ ----
+# ---- benches at the typical corner, signoff's own table in build/sim/spec/ ----
+# bench names as the configuration lists them, in its order
+BENCHES = $(shell awk '/^\[\[bench\]\]/ { bench = 1; next } bench && /^name *=/ { gsub(/"/, "", $$3); print $$3; bench = 0 }' $(CONFIG))
+JOBS ?= 4
+
 sim: netlist $(STAMP)
 	@test -f $(CONFIG) || { echo "make: $(CONFIG) is missing: no benches to run (it lists the [[bench]] entries)" >&2; exit 1; }
-	@mkdir -p build/sim && rm -f build/sim/*.log build/sim/*.rc
-	@benches=$$($(PY) tools/benches.py list $(CONFIG)); \
-	for bench in $$benches; do \
-	  echo "signoff sim $(CONFIG) $$bench --corner tt > build/sim/$$bench.log"; \
-	  status=0; $(WITH_VENV) signoff sim $(CONFIG) $$bench --corner tt > build/sim/$$bench.log 2>&1 || status=$$?; \
-	  echo $$status > build/sim/$$bench.rc; \
-	done
-	@$(PY) tools/benches.py table $(CONFIG) build/sim | tee build/sim/results.txt
+	@test -n "$(BENCHES)" || { echo "make: $(CONFIG) lists no [[bench]]" >&2; exit 1; }
+	$(WITH_VENV) signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim > build/sim.log 2>&1 \
+	  || { tail -20 build/sim.log >&2; echo "make: signoff sim failed (build/sim.log)" >&2; exit 1; }
+	cat build/sim/spec/table.md
 
 # ---- tests ----
 test: pytest signoff
