@@ -1,6 +1,8 @@
 # LEAN build: netlists, typical-corner benches, tests and sign-off.
 #   make          netlists, then every bench of signoff/lean.toml at tt, and a table of results
 #   make netlist  build/xschem/<name>.spice from each xschem/<name>.sch
+#   make layout   build/layout/lean_ea.gds from layout/lean_ea.tcl (Magic)
+#   make plot     doc/plots/lean_ea_layout.png from the built layout
 #   make test     pytest, then 'signoff run' on each configuration in signoff/
 #   make venv     build/venv with the package and its test and plot extras
 #   make clean
@@ -23,7 +25,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 SYMBOLS := $(wildcard xschem/*.sym)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist sim test pytest signoff venv clean
+.PHONY: all netlist layout plot sim test pytest signoff venv clean
 
 all: sim
 
@@ -35,6 +37,20 @@ build/xschem/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc
 	mkdir -p $$HOME/.xschem build/xschem && xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1 \
 	  || { status=$$?; cat build/xschem/$*.log >&2; echo "make: xschem exit status $$status on $<" >&2; exit 1; }
 	@test -s $@ || { cat build/xschem/$*.log >&2; echo "make: xschem wrote no netlist $@ for $<" >&2; exit 1; }
+
+# ---- layout of the drawn core ----
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lean_ea.gds
+
+build/layout/lean_ea.gds: layout/lean_ea.tcl
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lean_ea.tcl > build/layout/lean_ea.log 2>&1 \
+	  || { cat build/layout/lean_ea.log >&2; echo "make: magic failed on layout/lean_ea.tcl" >&2; exit 1; }
+	@test -s $@ || { cat build/layout/lean_ea.log >&2; echo "make: magic wrote no $@" >&2; exit 1; }
+
+plot: build/layout/lean_ea.gds
+	klayout -zz -rd gds=$< -rd png=doc/plots/lean_ea_layout.png -r layout/plot.py
 
 # ---- benches at the typical corner, logs in build/sim/ ----
 sim: netlist $(STAMP)
@@ -55,7 +71,7 @@ test: pytest signoff
 pytest: $(STAMP)
 	$(PY) -m pytest tests/
 
-signoff: netlist $(STAMP)
+signoff: netlist layout $(STAMP)
 	@test -n "$(CONFIGS)" || { echo "make: no configuration signoff/*.toml (other than *.limits.toml) to run" >&2; exit 1; }
 	@mkdir -p build; failed=""; \
 	for config in $(CONFIGS); do \
