@@ -53,7 +53,7 @@ plot: build/layout/lean_ea.gds
 	klayout -zz -rd gds=$< -rd png=doc/plots/lean_ea_layout.png -r layout/plot.py
 
 # ---- benches at the typical corner, logs in build/sim/ ----
-sim: netlist $(STAMP)
+sim: netlist layout $(STAMP)
 	@test -f $(CONFIG) || { echo "make: $(CONFIG) is missing: no benches to run (it lists the [[bench]] entries)" >&2; exit 1; }
 	@mkdir -p build/sim && rm -f build/sim/*.log build/sim/*.rc
 	@benches=$$($(PY) tools/benches.py list $(CONFIG)); \

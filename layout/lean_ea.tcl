@@ -357,7 +357,7 @@ set kasc_l      4
 set switch_l    8
 set tail_w      8
 set tail_l      4
-set tail_parts  2
+set tail_parts  1
 set inv_w       0.42
 set inv_l       4
 set row_pitch   2.0
@@ -701,7 +701,6 @@ set s2_dy      [expr {$rmy2 + 4.0}]
 set vin_x      -14.0
 set vss_x      100.0
 set port_left  -18.0
-set port_right 104.0
 
 new_cell lean_ea
 foreach {name dx dy} [list lean_ota 0 0  lean_trim $trim_dx $trim_dy  lean_stage2 $s2_dx $s2_dy] {
@@ -783,17 +782,19 @@ to_trunk [tx [lindex $inv_lines end]] [ty $inv_nb] $vss_x
 hwire m2 [ty $vss_f_y] [tx $ngate(F)] $vss_x
 via2 $vss_x [ty $vss_f_y]
 
-# ---- Inputs and biases out to the edges -------------------------------------------------
-set inp_y [expr {$ra1y2 + 2.6}]
-set inn_y [expr {$ra1y2 + 1.6}]
+# ---- Inputs and biases ------------------------------------------------------------------
+# INP and INN are labelled just above their wells, to keep the inputs short; the
+# biases run out to the left edge.
+set inp_y [expr {$ra1y2 + 1.6}]
+set inn_y $inp_y
 set inp_x [expr {$ra1x2 - 2.0}]
-via1 $inp_x $ra1y2
-vwire m2 $inp_x $ra1y2 $inp_y
-hwire m2 $inp_y $inp_x $port_left
 set inn_x [expr {($rbx1 + $rbx2) / 2.0}]
-via1 $inn_x $rby2
-vwire m2 $inn_x $rby2 $inn_y
-hwire m2 $inn_y $inn_x $port_right
+foreach x [list $inp_x $inn_x] {
+    via1 $x $ra1y2
+    vwire m2 $x $ra1y2 $inp_y
+    via2 $x $inp_y
+    rect m3 [expr {$x - 0.3}] [expr {$inp_y - 0.3}] [expr {$x + 0.3}] [expr {$inp_y + 0.3}]
+}
 set vbn_x [expr {[strip $sA0 0] + 0.4}]
 via1 $vbn_x $vbn_y
 hwire m2 $vbn_y $vbn_x $port_left
@@ -804,8 +805,8 @@ foreach x [list $vtr_x $vcp_x] { vwire m3 [tx $x] [ty $first_y] $bottom 0.4 }
 set port_count 0
 pin VIN   m3 $vin_x $bottom
 pin VSS   m3 $vss_x $bottom
-pin INP   m2 $port_left $inp_y
-pin INN   m2 $port_right $inn_y
+pin INP   m3 $inp_x $inp_y
+pin INN   m3 $inn_x $inn_y
 pin VBP   m3 $vbp_riser [expr {$chan_top - 0.5}]
 pin VCP   m3 [tx $vcp_x] $bottom
 pin VBN   m2 $port_left $vbn_y
