@@ -45,7 +45,7 @@ layout: build/layout/lean_ea.gds
 
 build/layout/lean_ea.gds: layout/lean_ea.tcl
 	@mkdir -p build/layout && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lean_ea.tcl > build/layout/lean_ea.log 2>&1 \
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lean_ea.tcl < /dev/null > build/layout/lean_ea.log 2>&1 \
 	  || { cat build/layout/lean_ea.log >&2; echo "make: magic failed on layout/lean_ea.tcl" >&2; exit 1; }
 	@test -s $@ || { cat build/layout/lean_ea.log >&2; echo "make: magic wrote no $@" >&2; exit 1; }
 
