@@ -346,9 +346,10 @@ via1 $nd_x $nd_y
 # One row a unit: the three-device unit source on VTR, its cascode on VCP and its pair of
 # steering switches, so a bit of weight 2^k is 2^k rows and each bit's copies of the
 # cascode and switches are parallel devices. Rows are ordered by the trailing zeros of
-# their number, which puts every bit's centroid on the array's centre; the tail MT's
-# parts sit at the centre and a dummy row closes each edge. Columns have their own
-# tap lines on VIN; per-bit nets run in metal3 columns over the cell.
+# their number: bits 4 to 1 then share one centroid at the array's centre, bit 0 sits
+# next to the tail MT at the centre and the fixed unit at the top. A dummy row closes
+# each edge. Columns have their own tap lines on VIN; per-bit nets run in metal3
+# columns over the cell.
 
 set unit_type   sky130_fd_pr__pfet_01v8_lvt
 set unit_w      0.42
@@ -399,8 +400,6 @@ foreach b {0 1 2 3 4} i {0 1 2 3 4} {
     set ngate($b) [expr {$gn + $i * $bus_pitch}]
 }
 set ngate(F)  [expr {$gn + 5 * $bus_pitch}]
-set pnet      {TB0 TB1 TB2 TB3 TRIM4}
-set nnet      {TRIM0 TRIM1 TRIM2 TRIM3 TB4}
 set vtr_x     [expr {[lindex $diffs 1] + 0.29 + $unit_l / 2.0}]
 set vcp_x     [expr {[lindex $diffs 3] + 0.29 + $kasc_l / 2.0 - 1.0}]
 set vbp_x     [expr {[lindex $diffs 3] + 0.29 + $kasc_l / 2.0 + 1.0}]
@@ -428,7 +427,7 @@ proc jump {c1 s1 c2 s2 y} {
 
 # ---- Rows ------------------------------------------------------------------------------
 set y 0.0
-set count(0) 0; set count(1) 0; set count(2) 0; set count(3) 0; set count(4) 0; set count(F) 0
+foreach b $bits { set count($b) 0 }
 set tail_count 0
 set first_y $y
 foreach r $rows {
