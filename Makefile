@@ -20,7 +20,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 SYMBOLS := $(wildcard xschem/*.sym)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist sim crossings test pytest signoff venv clean
+.PHONY: all netlist layout plot sim crossings test pytest signoff venv clean
 
 all: sim
 
@@ -33,12 +33,26 @@ build/xschem/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc
 	  || { status=$$?; cat build/xschem/$*.log >&2; echo "make: xschem exit status $$status on $<" >&2; exit 1; }
 	@test -s $@ || { cat build/xschem/$*.log >&2; echo "make: xschem wrote no netlist $@ for $<" >&2; exit 1; }
 
+# ---- layout of the drawn core ----
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lean_ea.gds
+
+build/layout/lean_ea.gds: layout/lean_ea.tcl
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lean_ea.tcl < /dev/null > build/layout/lean_ea.log 2>&1 \
+	  || { cat build/layout/lean_ea.log >&2; echo "make: magic failed on layout/lean_ea.tcl" >&2; exit 1; }
+	@test -s $@ || { cat build/layout/lean_ea.log >&2; echo "make: magic wrote no $@" >&2; exit 1; }
+
+plot: build/layout/lean_ea.gds
+	klayout -zz -rd gds=$< -rd png=doc/plots/lean_ea_layout.png -r layout/plot.py
+
 # ---- benches at the typical corner, signoff's own table in build/sim/spec/ ----
 # bench names as the configuration lists them, in its order
 BENCHES = $(shell awk '/^\[\[bench\]\]/ { bench = 1; next } bench && /^name *=/ { gsub(/"/, "", $$3); print $$3; bench = 0 }' $(CONFIG))
 JOBS ?= 4
 
-sim: netlist $(STAMP)
+sim: netlist layout $(STAMP)
 	@test -f $(CONFIG) || { echo "make: $(CONFIG) is missing: no benches to run (it lists the [[bench]] entries)" >&2; exit 1; }
 	@test -n "$(BENCHES)" || { echo "make: $(CONFIG) lists no [[bench]]" >&2; exit 1; }
 	$(WITH_VENV) signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim > build/sim.log 2>&1 \
@@ -48,7 +62,7 @@ sim: netlist $(STAMP)
 # ---- crossings: outside CI, results recorded in doc/crossings.md, misses too ----
 CROSSING_BENCHES := iref_op op pass iq reg line load step stb linestep
 
-crossings: netlist $(STAMP)
+crossings: netlist layout $(STAMP)
 	@mkdir -p build
 	status=0; $(WITH_VENV) signoff sim records/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
 	  --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
@@ -65,7 +79,7 @@ test: pytest signoff
 pytest: $(STAMP)
 	$(PY) -m pytest tests/
 
-signoff: netlist $(STAMP)
+signoff: netlist layout $(STAMP)
 	@test -n "$(CONFIGS)" || { echo "make: no configuration signoff/*.toml (other than *.limits.toml) to run" >&2; exit 1; }
 	@mkdir -p build; failed=""; \
 	for config in $(CONFIGS); do \
