@@ -10,7 +10,7 @@
 .subckt lean_ea VIN VSS INP INN VBP VCP VBN VCN VTR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 G VOUT
 xota VIN VSS INP INN VBP VBN VCN FP FN O1 lean_ota
 * FP is the folding node on M2B's side: current injected there raises VOUT.
-xtrim VIN VSS VTR VCP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FP FN lean_trim
+xtrim VIN VSS VBP VTR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FP FN lean_trim
 xs2 VIN VSS VBP O1 G VOUT lean_stage2
 * Estimated wire loads (schematic only).
 Cw_o1 O1 VSS 20f

@@ -12,6 +12,7 @@ C {iopin.sym} -160 -140 0 0 {name=p4 lab=VCP}
 C {iopin.sym} -160 -120 0 0 {name=p5 lab=VBN}
 C {iopin.sym} -160 -100 0 0 {name=p6 lab=VCN}
 C {iopin.sym} -160 -80 0 0 {name=p7 lab=VTR}
+T {VTR: not connected here; lean_trim makes it from a leg of the tail's own device} -60 -88 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MPB1
 L=4
 W=4
@@ -1045,159 +1046,3 @@ C {lab_pin.sym} 960 2920 3 0 {name=lMQB0_D sig_type=std_logic lab=Yp}
 N 960 2860 1000 2860 {lab=VIN}
 C {lab_pin.sym} 1000 2860 0 1 {name=lMQB0_B sig_type=std_logic lab=VIN}
 T {self-cascode bottom: 1 x 0.42/10 (triode)} 1000 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 2860 0 0 {name=MLT0
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1380 2830 1380 2800 {lab=VTR}
-C {lab_pin.sym} 1380 2800 1 0 {name=lMLT0_D sig_type=std_logic lab=VTR}
-N 1340 2860 1300 2860 {lab=VBN}
-C {lab_pin.sym} 1300 2860 0 0 {name=lMLT0_G sig_type=std_logic lab=VBN}
-N 1380 2890 1380 2920 {lab=lt1}
-C {lab_pin.sym} 1380 2920 3 0 {name=lMLT0_S sig_type=std_logic lab=lt1}
-N 1380 2860 1420 2860 {lab=VSS}
-C {lab_pin.sym} 1420 2860 0 1 {name=lMLT0_B sig_type=std_logic lab=VSS}
-T {VTR leg: 4 VBN units in series, I0/4} 1420 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3120 0 0 {name=MLT1
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 120 3090 120 3060 {lab=lt1}
-C {lab_pin.sym} 120 3060 1 0 {name=lMLT1_D sig_type=std_logic lab=lt1}
-N 80 3120 40 3120 {lab=VBN}
-C {lab_pin.sym} 40 3120 0 0 {name=lMLT1_G sig_type=std_logic lab=VBN}
-N 120 3150 120 3180 {lab=lt2}
-C {lab_pin.sym} 120 3180 3 0 {name=lMLT1_S sig_type=std_logic lab=lt2}
-N 120 3120 160 3120 {lab=VSS}
-C {lab_pin.sym} 160 3120 0 1 {name=lMLT1_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3120 0 0 {name=MLT2
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 540 3090 540 3060 {lab=lt2}
-C {lab_pin.sym} 540 3060 1 0 {name=lMLT2_D sig_type=std_logic lab=lt2}
-N 500 3120 460 3120 {lab=VBN}
-C {lab_pin.sym} 460 3120 0 0 {name=lMLT2_G sig_type=std_logic lab=VBN}
-N 540 3150 540 3180 {lab=lt3}
-C {lab_pin.sym} 540 3180 3 0 {name=lMLT2_S sig_type=std_logic lab=lt3}
-N 540 3120 580 3120 {lab=VSS}
-C {lab_pin.sym} 580 3120 0 1 {name=lMLT2_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 940 3120 0 0 {name=MLT3
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 960 3090 960 3060 {lab=lt3}
-C {lab_pin.sym} 960 3060 1 0 {name=lMLT3_D sig_type=std_logic lab=lt3}
-N 920 3120 880 3120 {lab=VBN}
-C {lab_pin.sym} 880 3120 0 0 {name=lMLT3_G sig_type=std_logic lab=VBN}
-N 960 3150 960 3180 {lab=VSS}
-C {lab_pin.sym} 960 3180 3 0 {name=lMLT3_S sig_type=std_logic lab=VSS}
-N 960 3120 1000 3120 {lab=VSS}
-C {lab_pin.sym} 1000 3120 0 1 {name=lMLT3_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 3120 0 0 {name=MTD0
-L=20
-W=0.42
-nf=1
-mult=47
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1380 3090 1380 3060 {lab=VIN}
-C {lab_pin.sym} 1380 3060 1 0 {name=lMTD0_S sig_type=std_logic lab=VIN}
-N 1340 3120 1300 3120 {lab=VTR}
-C {lab_pin.sym} 1300 3120 0 0 {name=lMTD0_G sig_type=std_logic lab=VTR}
-N 1380 3150 1380 3180 {lab=td1}
-C {lab_pin.sym} 1380 3180 3 0 {name=lMTD0_D sig_type=std_logic lab=td1}
-N 1380 3120 1420 3120 {lab=VIN}
-C {lab_pin.sym} 1420 3120 0 1 {name=lMTD0_B sig_type=std_logic lab=VIN}
-T {VTR diode: 47 trim units (3 x 0.42/20 in series) in parallel: I_u = I0/188, 2.0 mV a code with the OTA's g_mb (3.05 mV with 31)} 1420 3165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3380 0 0 {name=MTD1
-L=20
-W=0.42
-nf=1
-mult=47
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 120 3350 120 3320 {lab=td1}
-C {lab_pin.sym} 120 3320 1 0 {name=lMTD1_S sig_type=std_logic lab=td1}
-N 80 3380 40 3380 {lab=VTR}
-C {lab_pin.sym} 40 3380 0 0 {name=lMTD1_G sig_type=std_logic lab=VTR}
-N 120 3410 120 3440 {lab=td2}
-C {lab_pin.sym} 120 3440 3 0 {name=lMTD1_D sig_type=std_logic lab=td2}
-N 120 3380 160 3380 {lab=VIN}
-C {lab_pin.sym} 160 3380 0 1 {name=lMTD1_B sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3380 0 0 {name=MTD2
-L=20
-W=0.42
-nf=1
-mult=47
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 540 3350 540 3320 {lab=td2}
-C {lab_pin.sym} 540 3320 1 0 {name=lMTD2_S sig_type=std_logic lab=td2}
-N 500 3380 460 3380 {lab=VTR}
-C {lab_pin.sym} 460 3380 0 0 {name=lMTD2_G sig_type=std_logic lab=VTR}
-N 540 3410 540 3440 {lab=VTR}
-C {lab_pin.sym} 540 3440 3 0 {name=lMTD2_D sig_type=std_logic lab=VTR}
-N 540 3380 580 3380 {lab=VIN}
-C {lab_pin.sym} 580 3380 0 1 {name=lMTD2_B sig_type=std_logic lab=VIN}
