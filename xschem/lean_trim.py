@@ -9,7 +9,7 @@ from pathlib import Path
 LEG_W, LEG_L = 8, 10          # the tail's device (lean_ota MT0..MT3)
 LEG_SERIES = 4                # leg current: about I_T / 16
 DIODE_UNITS = 19              # unit current: leg / 19, about 2.0 mV a code at tt
-UNIT_W, UNIT_L = 1, 10
+UNIT_W, UNIT_L = 2, 10
 SWITCH_W, SWITCH_L = 0.42, 1
 INVERTER_W, INVERTER_L = 0.42, 4
 BITS = 5
