@@ -27,11 +27,8 @@ Xcc2 nsk vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps
 Vdpc dpc 0 0.3
 Xpc1 psk vbp vld vld sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpc2 dpc vcp psk vld sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* VTR consumer: one trim unit (3 x pfet_01v8_lvt 0.42/20 in series), drain held at 0.25 V
-Vdt dt 0 0.25
-Xt1 tu1 vtr vld vld sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt2 tu2 vtr tu1 vld sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt3 dt vtr tu2 vld sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VTR is made in lean_trim (lean_ea); here it only ties the unused pin
+Rtr vtr 0 1g
 * bulk-driven input device of lean_ota (pfet_01v8 200/0.5, nf=20), fed I0 by a VBP unit:
 * bulk 0.7 V, gate 0 V, drain 0.2 V; its g_mb is read from the model
 Vbk bk 0 0.7
@@ -42,7 +39,7 @@ Xbd db 0 bs bk sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=20 ad=29 as=31.9 pd=221.6 
 .control
 set num_threads=1
 let tdeg = 27
-save vin vbp vcp vbn vcn vtr nsk psk bs x1.y x1.yp i(Vblk) i(Vdp) i(Vdn) i(Vdt) i(Vdb) x1.z x1.x x1.ga
+save vin vbp vcp vbn vcn nsk psk bs x1.y x1.yp i(Vblk) i(Vdp) i(Vdn) i(Vdb) x1.z x1.x x1.ga
 save @m.xbd.msky130_fd_pr__pfet_01v8[gmbs]
 tran 2u 4m
 let n = length(time) - 1
@@ -57,18 +54,14 @@ let vbp_v = v(vbp)[n]
 let vbn_v = v(vbn)[n]
 let vcn_v = v(vcn)[n]
 let vcp_v = v(vcp)[n]
-let vtr_v = v(vtr)[n]
 let v_nsk = v(nsk)[n]
 let v_psk = v(vin)[n] - v(psk)[n]
 let v_floor = 4*ut + 0.03
 let v_x = v(x1.x)[n]
 let v_ga = v(x1.ga)[n]
 let v_z = v(x1.z)[n]
-let i_u = i(Vdt)[n]
 let i_bd = i(Vdb)[n]
 let gmb = @m.xbd.msky130_fd_pr__pfet_01v8[gmbs][n]
-let step_mv = 1000*i_u/gmb
-let iu_over_i0 = i_u/i0_vbp
 echo "vin = $&vin_v"
 echo "i0_vbp = $&i0_vbp"
 echo "i0_vbn = $&i0_vbn"
@@ -78,7 +71,6 @@ echo "vbp = $&vbp_v"
 echo "vbn = $&vbn_v"
 echo "vcn = $&vcn_v"
 echo "vcp = $&vcp_v"
-echo "vtr = $&vtr_v"
 echo "vcn_node = $&v_nsk"
 echo "vcp_node = $&v_psk"
 echo "node_floor = $&v_floor"
@@ -89,10 +81,7 @@ let v_y = v(x1.y)[n]
 let v_yp = v(vin)[n]-v(x1.yp)[n]
 echo "leg_y = $&v_y"
 echo "leg_yp = $&v_yp"
-echo "i_u = $&i_u"
 echo "i_bulkdriven = $&i_bd"
 echo "gmb = $&gmb"
-echo "step_mv = $&step_mv"
-echo "iu_over_i0 = $&iu_over_i0"
 .endc
 .end

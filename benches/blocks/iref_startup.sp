@@ -20,20 +20,19 @@ Xcc1 vin vcn nsk 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8
 Xcc2 nsk vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpc1 psk vbp vin vin sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpc2 0 vcp psk vin sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xt1 tu1 vtr vin vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt2 tu2 vtr tu1 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt3 0 vtr tu2 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VTR is made in lean_trim (lean_ea); here it only ties the unused pin
+Rtr vtr 0 1g
 
 .control
 set num_threads=1
 let tdeg = 27
-save vin vbp vbn vcn vcp vtr x1.z i(Vdn) i(Vdp) i(Vblk)
+save vin vbp vbn vcn vcp x1.z i(Vdn) i(Vdp) i(Vblk)
 let tstop = 4.1e-3
 tran 5u $&tstop
 let n = length(time) - 1
 let startup_ref = i(Vdn)[n]
 let i0_vbp = i(Vdp)[n]
-* I(VIN) less the two replicas: the block plus its cascode and trim-unit loads
+* I(VIN) less the two replicas: the block plus its cascode loads
 let i_total = -i(Vblk)[n] - i0_vbp - startup_ref
 let thr = 0.9*startup_ref
 meas tran t_start when i(Vdn)=$&thr rise=1
