@@ -7,7 +7,7 @@ from pathlib import Path
 
 # ---- sizes ----------------------------------------------------------------------------
 LEG_W, LEG_L = 8, 10          # the tail's device (lean_ota MT0..MT3)
-LEG_SERIES = 4                # leg current: about I_T / 16
+LEG_SERIES = 4                # leg current: about I_T / 13
 DIODE_UNITS = 19              # unit current: leg / 19, about 2.0 mV a code at tt
 UNIT_W, UNIT_L = 2, 10
 SWITCH_W, SWITCH_L = 0.42, 1
@@ -61,7 +61,7 @@ def schematic():
     # leg: the tail's device, in series
     nodes = ["VIN"] + [f"leg{k}" for k in range(1, LEG_SERIES)] + ["VTR"]
     for k in range(LEG_SERIES):
-        note = (f"leg: {LEG_SERIES} x lean_ota's tail device in series on VBP, about I_T/16; "
+        note = (f"leg: {LEG_SERIES} x lean_ota's tail device in series on VBP, about I_T/13; "
                 "the unit current follows the tail's") if k == 0 else None
         lines += device(slot, f"MLEG{k}", "pfet_01v8_lvt", LEG_W, LEG_L, nodes[k + 1], "VBP", nodes[k], "VIN", note)
         slot += 1
