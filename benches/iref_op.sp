@@ -22,11 +22,6 @@ VDPC  dpc   0    0.3
 XPC1  psk vbp vin vin sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPC2  dpc vcp psk vin sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VTR consumer: one trim unit
-VDT   dt    0    0.25
-XT1   tu1 vtr vin vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XT2   tu2 vtr tu1 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XT3   dt  vtr tu2 vin sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * thermal voltage of the run as a node
 BUT   ut    0  V = 8.617333e-5 * (temper + 273.15)
