@@ -4,7 +4,7 @@
 
 * ---- block and its consumer units ---------------------------------------------------
 VIN   vin   0  pwl(0 0 100u {vdd})
-XDUT  vin 0 vbp vcp vbn vcn vtr lean_iref
+XDUT  vin 0 vbp vcp vbn vcn lean_iref
 
 * VBP unit and VBN unit, drains held mid-rail
 VDP   dp    0    0.45

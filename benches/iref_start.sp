@@ -5,9 +5,9 @@
 
 * ---- block and its consumer units ---------------------------------------------------
 VIN   vin   0  pwl(0 0 {tramp} {vdd})
-XDUT  vin 0 vbp vcp vbn vcn vtr lean_iref
+XDUT  vin 0 vbp vcp vbn vcn lean_iref
 
-* each output carries its consumer unit on the same ramping rail; VTR has no consumer
+* each output carries its consumer unit on the same ramping rail
 VDP   dp    0    0
 XCP   dp  vbp vin vin sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VDN   vin   dn   0

@@ -12,7 +12,7 @@
 
 * ---- fixture ------------------------------------------------------------------------
 VIN   vin   0  {vdd}
-XREF  vin 0 vbp vcp vbn vcn vtr lean_iref
+XREF  vin 0 vbp vcp vbn vcn lean_iref
 XTRIM vin 0 vbp vtr 0 0 0 0 0 fp fn lean_trim
 VOTA  vino  0  {vdd}
 VREFS inp   0  {vref}

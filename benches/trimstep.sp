@@ -14,8 +14,8 @@
 
 * ---- fixture ------------------------------------------------------------------------
 VIN   vin   0  pwl(0 0 100u {vdd})
-XREF  vin 0 vbp vcp vbn vcn vtr lean_iref
-XDUT  vin 0 vref vout vbp vcp vbn vcn vtr t4 t3 t2 t1 t0 g vout lean_ea
+XREF  vin 0 vbp vcp vbn vcn lean_iref
+XDUT  vin 0 vref vout vbp vcp vbn vcn t4 t3 t2 t1 t0 g vout lean_ea
 XPASS vin 0 vref vbn g vout lean_pass
 VREFS vrefs 0  {vref}
 RREF  vrefs vref  1meg

@@ -11,8 +11,6 @@ C {iopin.sym} -160 -160 0 0 {name=p3 lab=VBP}
 C {iopin.sym} -160 -140 0 0 {name=p4 lab=VCP}
 C {iopin.sym} -160 -120 0 0 {name=p5 lab=VBN}
 C {iopin.sym} -160 -100 0 0 {name=p6 lab=VCN}
-C {iopin.sym} -160 -80 0 0 {name=p7 lab=VTR}
-T {VTR: not connected here; lean_trim makes it from a leg of the tail's own device} -60 -88 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MPB1
 L=4
 W=4

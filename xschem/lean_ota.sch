@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {lean_ota: bulk-driven pfet_01v8 pair into an NMOS folded cascode, lvt PMOS mirror load} -200 -260 0 0 0.5 0.5 {}
+T {lean_ota: bulk-driven pfet_01v8 pair into an NMOS folded cascode, lvt PMOS cascode mirror load} -200 -260 0 0 0.5 0.5 {}
 C {iopin.sym} -160 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -160 -180 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -160 -160 0 0 {name=p3 lab=INP}
 C {iopin.sym} -160 -140 0 0 {name=p4 lab=INN}
 C {iopin.sym} -160 -120 0 0 {name=p5 lab=VBP}
+C {iopin.sym} -260 -120 0 0 {name=p11 lab=VCP}
 C {iopin.sym} -160 -100 0 0 {name=p6 lab=VBN}
 C {iopin.sym} -160 -80 0 0 {name=p7 lab=VCN}
 C {iopin.sym} -160 -60 0 0 {name=p8 lab=FP}
@@ -242,7 +243,7 @@ N 540 520 580 520 {lab=VSS}
 C {lab_pin.sym} 580 520 0 1 {name=lMN2B_B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 520 0 0 {name=MC1
 L=1
-W=4
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -262,10 +263,10 @@ N 960 550 960 580 {lab=FN}
 C {lab_pin.sym} 960 580 3 0 {name=lMC1_S sig_type=std_logic lab=FN}
 N 960 520 1000 520 {lab=VSS}
 C {lab_pin.sym} 1000 520 0 1 {name=lMC1_B sig_type=std_logic lab=VSS}
-T {cascode unit of VCN; holds FN near 0.2 V} 1000 565 0 0 0.2 0.2 {}
+T {cascode on VCN, narrow: FN low enough that O1 keeps 4 U_T above it at ff 70 C} 1000 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 520 0 0 {name=MC2
 L=1
-W=4
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -286,9 +287,9 @@ C {lab_pin.sym} 1380 580 3 0 {name=lMC2_S sig_type=std_logic lab=FP}
 N 1380 520 1420 520 {lab=VSS}
 C {lab_pin.sym} 1420 520 0 1 {name=lMC2_B sig_type=std_logic lab=VSS}
 T {cascode unit, mirror diode side} 1420 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 780 0 0 {name=ML1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 780 0 0 {name=ML1A
 L=20
-W=20
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,17 +302,17 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 120 750 120 720 {lab=VIN}
-C {lab_pin.sym} 120 720 1 0 {name=lML1_S sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 120 720 1 0 {name=lML1A_S sig_type=std_logic lab=VIN}
 N 80 780 40 780 {lab=ND}
-C {lab_pin.sym} 40 780 0 0 {name=lML1_G sig_type=std_logic lab=ND}
-N 120 810 120 840 {lab=ND}
-C {lab_pin.sym} 120 840 3 0 {name=lML1_D sig_type=std_logic lab=ND}
+C {lab_pin.sym} 40 780 0 0 {name=lML1A_G sig_type=std_logic lab=ND}
+N 120 810 120 840 {lab=m1}
+C {lab_pin.sym} 120 840 3 0 {name=lML1A_D sig_type=std_logic lab=m1}
 N 120 780 160 780 {lab=VIN}
-C {lab_pin.sym} 160 780 0 1 {name=lML1_B sig_type=std_logic lab=VIN}
-T {mirror diode; lvt so ND stays above 0.3 V at ss 0 C; 400 um2 for matching} 160 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 780 0 0 {name=ML2
+C {lab_pin.sym} 160 780 0 1 {name=lML1A_B sig_type=std_logic lab=VIN}
+T {mirror diode, two 10/20 in series: 400 um2 for matching, VSG high enough to hold ML and MLC saturated at ff 70 C} 160 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 780 0 0 {name=ML1B
 L=20
-W=20
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,12 +324,103 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 540 750 540 720 {lab=VIN}
-C {lab_pin.sym} 540 720 1 0 {name=lML2_S sig_type=std_logic lab=VIN}
+N 540 750 540 720 {lab=m1}
+C {lab_pin.sym} 540 720 1 0 {name=lML1B_S sig_type=std_logic lab=m1}
 N 500 780 460 780 {lab=ND}
-C {lab_pin.sym} 460 780 0 0 {name=lML2_G sig_type=std_logic lab=ND}
-N 540 810 540 840 {lab=O1}
-C {lab_pin.sym} 540 840 3 0 {name=lML2_D sig_type=std_logic lab=O1}
+C {lab_pin.sym} 460 780 0 0 {name=lML1B_G sig_type=std_logic lab=ND}
+N 540 810 540 840 {lab=X1}
+C {lab_pin.sym} 540 840 3 0 {name=lML1B_D sig_type=std_logic lab=X1}
 N 540 780 580 780 {lab=VIN}
-C {lab_pin.sym} 580 780 0 1 {name=lML2_B sig_type=std_logic lab=VIN}
-T {mirror output to O1} 580 825 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 780 0 1 {name=lML1B_B sig_type=std_logic lab=VIN}
+T {lower half of the diode stack} 580 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 780 0 0 {name=ML2A
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 960 750 960 720 {lab=VIN}
+C {lab_pin.sym} 960 720 1 0 {name=lML2A_S sig_type=std_logic lab=VIN}
+N 920 780 880 780 {lab=ND}
+C {lab_pin.sym} 880 780 0 0 {name=lML2A_G sig_type=std_logic lab=ND}
+N 960 810 960 840 {lab=m2}
+C {lab_pin.sym} 960 840 3 0 {name=lML2A_D sig_type=std_logic lab=m2}
+N 960 780 1000 780 {lab=VIN}
+C {lab_pin.sym} 1000 780 0 1 {name=lML2A_B sig_type=std_logic lab=VIN}
+T {mirror output, as ML1A/ML1B} 1000 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 780 0 0 {name=ML2B
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1380 750 1380 720 {lab=m2}
+C {lab_pin.sym} 1380 720 1 0 {name=lML2B_S sig_type=std_logic lab=m2}
+N 1340 780 1300 780 {lab=ND}
+C {lab_pin.sym} 1300 780 0 0 {name=lML2B_G sig_type=std_logic lab=ND}
+N 1380 810 1380 840 {lab=X2}
+C {lab_pin.sym} 1380 840 3 0 {name=lML2B_D sig_type=std_logic lab=X2}
+N 1380 780 1420 780 {lab=VIN}
+C {lab_pin.sym} 1420 780 0 1 {name=lML2B_B sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1040 0 0 {name=MLC1
+L=1
+W=32
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 120 1010 120 980 {lab=X1}
+C {lab_pin.sym} 120 980 1 0 {name=lMLC1_S sig_type=std_logic lab=X1}
+N 80 1040 40 1040 {lab=VCP}
+C {lab_pin.sym} 40 1040 0 0 {name=lMLC1_G sig_type=std_logic lab=VCP}
+N 120 1070 120 1100 {lab=ND}
+C {lab_pin.sym} 120 1100 3 0 {name=lMLC1_D sig_type=std_logic lab=ND}
+N 120 1040 160 1040 {lab=VIN}
+C {lab_pin.sym} 160 1040 0 1 {name=lMLC1_B sig_type=std_logic lab=VIN}
+T {cascode on VCP, wide-swing: ML1 and ML2 see the same VSD} 160 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1040 0 0 {name=MLC2
+L=1
+W=32
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 540 1010 540 980 {lab=X2}
+C {lab_pin.sym} 540 980 1 0 {name=lMLC2_S sig_type=std_logic lab=X2}
+N 500 1040 460 1040 {lab=VCP}
+C {lab_pin.sym} 460 1040 0 0 {name=lMLC2_G sig_type=std_logic lab=VCP}
+N 540 1070 540 1100 {lab=O1}
+C {lab_pin.sym} 540 1100 3 0 {name=lMLC2_D sig_type=std_logic lab=O1}
+N 540 1040 580 1040 {lab=VIN}
+C {lab_pin.sym} 580 1040 0 1 {name=lMLC2_B sig_type=std_logic lab=VIN}
+T {output cascode: O1 rests at VBN, so VIN moves only MLC2's VSD} 580 1085 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lean_pass: pass device MP, discharge MDIS (gate on VREF), floor sink IMIN} -200 -260 0 0 0.5 0.5 {}
+T {lean_pass: pass device MP, discharge MDIS (gate on VREF), floor sink IMIN, leak sink MLK} -200 -260 0 0 0.5 0.5 {}
 C {iopin.sym} -160 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -160 -180 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -160 -160 0 0 {name=p3 lab=VREF}
@@ -36,8 +36,8 @@ C {lab_pin.sym} 160 0 0 1 {name=lMP_B sig_type=std_logic lab=VIN}
 T {pass: 260 uA at ss 0 C with G at 0.15 V, VSD 0.1 V; L 0.45 leaks 9 nA at tt (VSG = 0) and keeps the gate at 1.5 pF for the load step} 160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MDIS
 L=0.55
-W=1400
-nf=70
+W=700
+nf=35
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -56,7 +56,7 @@ N 540 30 540 60 {lab=VSS}
 C {lab_pin.sym} 540 60 3 0 {name=lMDIS_D sig_type=std_logic lab=VSS}
 N 540 0 580 0 {lab=VOUT}
 C {lab_pin.sym} 580 0 0 1 {name=lMDIS_B sig_type=std_logic lab=VOUT}
-T {discharge: own well on VOUT; at VSG = 0 it sinks 2.5 uA at ff 70 C (MP leaks 1.7 to 2.5 uA there) but only 22 nA at tt; L 0.55 for the best ff/tt leak ratio} 580 45 0 0 0.2 0.2 {}
+T {discharge: own well on VOUT, clamps overshoot; half the first cut's width, since MLK sinks MP's leak; L 0.55 for the best ff/tt leak ratio} 580 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 0 0 0 {name=MIMIN
 L=4
 W=12
@@ -80,3 +80,72 @@ C {lab_pin.sym} 960 60 3 0 {name=lMIMIN_S sig_type=std_logic lab=VSS}
 N 960 0 1000 0 {lab=VSS}
 C {lab_pin.sym} 1000 0 0 1 {name=lMIMIN_B sig_type=std_logic lab=VSS}
 T {IMIN: 6 VBN units (30 nA), MP's floor at no load (compensation design point)} 1000 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 260 0 0 {name=MPL
+L=0.45
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 120 230 120 200 {lab=VIN}
+C {lab_pin.sym} 120 200 1 0 {name=lMPL_S sig_type=std_logic lab=VIN}
+N 80 260 40 260 {lab=VIN}
+C {lab_pin.sym} 40 260 0 0 {name=lMPL_G sig_type=std_logic lab=VIN}
+N 120 290 120 320 {lab=NL}
+C {lab_pin.sym} 120 320 3 0 {name=lMPL_D sig_type=std_logic lab=NL}
+N 120 260 160 260 {lab=VIN}
+C {lab_pin.sym} 160 260 0 1 {name=lMPL_B sig_type=std_logic lab=VIN}
+T {leak replica: MP at VSG = 0, 1/20 of its width} 160 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MNL
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 540 230 540 200 {lab=NL}
+C {lab_pin.sym} 540 200 1 0 {name=lMNL_D sig_type=std_logic lab=NL}
+N 500 260 460 260 {lab=NL}
+C {lab_pin.sym} 460 260 0 0 {name=lMNL_G sig_type=std_logic lab=NL}
+N 540 290 540 320 {lab=VSS}
+C {lab_pin.sym} 540 320 3 0 {name=lMNL_S sig_type=std_logic lab=VSS}
+N 540 260 580 260 {lab=VSS}
+C {lab_pin.sym} 580 260 0 1 {name=lMNL_B sig_type=std_logic lab=VSS}
+T {leak mirror diode} 580 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 260 0 0 {name=MLK
+L=1
+W=2
+nf=1
+mult=20
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 960 230 960 200 {lab=VOUT}
+C {lab_pin.sym} 960 200 1 0 {name=lMLK_D sig_type=std_logic lab=VOUT}
+N 920 260 880 260 {lab=NL}
+C {lab_pin.sym} 880 260 0 0 {name=lMLK_G sig_type=std_logic lab=NL}
+N 960 290 960 320 {lab=VSS}
+C {lab_pin.sym} 960 320 3 0 {name=lMLK_S sig_type=std_logic lab=VSS}
+N 960 260 1000 260 {lab=VSS}
+C {lab_pin.sym} 1000 260 0 1 {name=lMLK_B sig_type=std_logic lab=VSS}
+T {leak sink, 20 x MNL: takes MP's leak at 70 C so G does not rail at VIN; unmatched, so one device with m} 1000 305 0 0 0.2 0.2 {}
