@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------------
 * lean_ea regulates with lean_iref and lean_pass around it at 10 uA. After a VIN ramp
 * the code steps from -16 to +15, one code a ms, and VOUT - VREF is read over the last
-* 0.2 ms of each code.
+* 0.2 ms of each code, which stops 20 us short of the next code's edge.
 *   step_mv:      mean step, (V(+15) - V(-16)) / 31
 *   step_min_mv:  smallest code-to-code step
 *   step_max_mv:  largest code-to-code step
@@ -48,7 +48,7 @@ let still = vector(n)
 let k = 0
 while k < n
   let from = 2m + (k + 0.8) * 1m
-  let to = 2m + (k + 1) * 1m
+  let to = 2m + (k + 1) * 1m - 20u
   meas tran vk avg v(vout) from=$&from to=$&to
   meas tran rk avg v(vrefs) from=$&from to=$&to
   meas tran pk pp v(vout) from=$&from to=$&to
