@@ -1,32 +1,232 @@
-LEAN: cases of the second review of the plan
-=============================================
+LEAN design review
+==================
 
-The cases that held for the plan, each in brief, with what the design does about it. Figures
-are schematic, from ``signoff run signoff/lean.toml`` unless a design deck is named.
+Every review of LEAN's plan and of its changes, finding by finding: the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it with its
+result. Reviewers were given only the requirements and the plan or change under review.
+Results are schematic runs of ``signoff sim signoff/lean.toml ... --schematic`` at the
+corners tt (0.9 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot (1.0 V, 70 C) on commit d87ab4c
+and its trimstep fix unless a row says extracted; the extracted results are in the README's
+results table.
 
-1. No-load oscillation hidden behind a good first crossing
-----------------------------------------------------------
+1 Review of the plan
+--------------------
 
-Held. With the plan's no-load values (g_mP 0.6 uS, g_m2 0.2 uS, g_mb 45 nS, Cc1 8 pF,
-Cc2 2.5 pF, 2 pF more on G, 50 pF load) a three-node small-signal model of the loop gives
-three unity crossings: the first at 0.97 kHz with 85 degrees, the last at 3.8 kHz with
--40 degrees, so the loop oscillates although the first margin looks fine.
+Three reviewers read the first plan, each hunting one kind of fault.
 
-What the design does: the stb bench now counts every unity crossing and prints the smallest
-phase margin over all of them, and the gain margin at each -180 degree crossing above the
-first one. The project's rows pm_noload (45 deg, no load), gm_loop (6 dB, no load, 1 uA and
-200 uA) and noload_still (VOUT still with no load, from the iq bench) run at every corner.
-They are met: one crossing everywhere, gain margin 7.2 dB at ss 0 C with no load. The same
-rows caught a later stage-2 change that rang with no load at ss 0 C (design notes).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
 
-2. Overshoot on load release
-----------------------------
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - F1
+     - No load, every corner: MP carries only leakage, its output pole falls under the
+       crossover and the NMC pole pair loses its damping.
+     - Blocks rows
+     - IMIN (VBN sink on VOUT) as MP's floor; no load is the compensation design point.
+     - Rows pm_noload, gm_loop, noload_still. Met: phase margin 75 deg or more with no
+       load, gain margin 15.8 dB or more (ss_cold), VOUT still to 1 uV.
+   * - F2
+     - 1 to 200 uA in 100 us: at 1 uA MP is in weak inversion and G must fall about
+       70 mV/us; a 10 to 20 nA pull-down gives 90 to 120 mV of undershoot.
+     - Blocks a row
+     - First cut: exponential pull-down. Now: stage 2's tail grows with MP's current (see 4).
+     - Row undershoot. Met: 25.4 mV at worst (ss_cold), row 80 mV.
+   * - F3
+     - MP sized at tt: at ss 0 C, 0.8 V it cannot carry 200 uA; at ff 70 C it leaks.
+     - Blocks rows
+     - MP lvt W 400, L 0.45; G's pull-up reaches VIN; MDIS and (now) the leak sink take
+       MP's leak.
+     - Row mp_drive: 261 uA at ss_cold (row 250). At the sf 0 C, 0.8 V crossing it reads
+       131 uA (see the crossing record); the regulator still holds 200 uA there.
+   * - F4
+     - The trim step follows U_T: +14 % at 70 C.
+     - Costs margin
+     - No tracking leg (no temperature-independent voltage in the block); the untrimmed
+       sigma was cut to 1.6 mV instead, so a 3 sigma code stays within +-3.
+     - Rows trim (met, 1.91 mV worst of 90 samples) and trim_step (1.79 to 2.27 mV a code,
+       band 1.7 to 2.3).
+   * - F5
+     - Offset sigma sized from vth0 alone: near 8 mV against the 9 mV row.
+     - Costs margin
+     - lean_ota resized from a share run of lean_ota alone (design notes 2.3).
+     - Row offset_sigma. Met: 1.35 to 1.73 mV over 30 samples.
+   * - F6
+     - With the pair's gates on VSS its source falls under the folding nodes' floor at
+       ff 70 C.
+     - Blocks rows
+     - Pair W/L chosen so S stays in the window at every corner (no replica).
+     - Rows fold_window, pair_window. Met: 26 mV and 76 mV or more.
+   * - F7
+     - startup and iq would pass a regulator that never came up.
+     - Blocks rows
+     - startup measures settling to VREF; iq prints only while regulating and still.
+     - Planted faults startup_cut and mp_gate_vin, caught by ``signoff run``.
+   * - F8
+     - The noise floor alone is about 142 uVrms against the 150 uVrms stretch row.
+     - Stretch
+     - A larger Cc1 lowers the band.
+     - Stretch row noise: 116 to 134 uVrms, met. Each device's contribution is not printed
+       yet (signoff/pending).
 
-Held. The first cut overshot by 141 mV at tt on the 200 uA to 1 uA release (design deck);
-only stage 2's fixed pull-up raises G, and MDIS at its VSG carries far too little to clamp.
+2 Second review of the plan
+---------------------------
 
-What the design does: the step bench prints overshoot_mv, held by the project's row
-overshoot (80 mV, every corner, VREF 0.4 and 0.7 V). A stronger pull-up (30 nA) brings it to
-92 mV at tt and 109 mV at ss 0 C, VREF 0.4 V: the row misses and stands in signoff/pending.
-Two further circuits cut it under 60 mV but made the unloaded loop ring at ss 0 C; both are
-recorded in the design notes.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - Case 1
+     - No load: a three-node model gives three unity crossings, the last at -40 deg, so
+       the loop rings although the first margin looks fine.
+     - Blocks rows
+     - The stb bench judges every unity crossing and gives the gain margin above the first.
+     - Rows pm_noload, gm_loop, noload_still at every corner. Met (see F1).
+   * - Case 2
+     - Overshoot on the 200 to 1 uA release: 141 mV at tt in the first design deck.
+     - Blocks a project row
+     - Stage 2's pull-up grows with its tail (see 4).
+     - Row overshoot, VREF 0.4 and 0.7 V. Met: 33.8 mV at worst (ff_hot, VREF 0.4 V).
+
+3 Review of the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R1
+     - Trim row 7.1 mV at ss_cold sample 25: I_u and g_mb came through different mirrors,
+       one with m = 47.
+     - Blocks a row
+     - I_u from a leg of the tail's own device into a diode of 19 units, unit sinks as
+       separate instances.
+     - Row trim at three corners, 30 samples: 1.91 mV at worst (row 4 mV).
+   * - R2
+     - G's drive too weak both ways: undershoot 79.8 mV, overshoot 109 mV, MDIS does not
+       clamp at cold.
+     - Blocks rows
+     - Adaptively biased push-pull stage 2 (reviewed first, section 4).
+     - Rows undershoot (25.4 mV), overshoot (33.8 mV); target 64 mV met at every corner,
+       VREF 0.4 and 0.7 V.
+   * - R3
+     - VIN 0.8 to 1.0 V in 10 us moves VOUT 175 to 203 mV.
+     - Blocks a project row
+     - Stage 2's pair is referred to VSS (O1 against VBN); lean_ota's mirror cascoded.
+     - Row line_step (100 mV): 4.6 to 6.9 mV.
+   * - R4
+     - Quiescent current at 70 C is leakage: 3.3 uA at ff, 11 uA at fs 0.8 V.
+     - No row
+     - No row bounds it; the crossing record and the datasheet give it.
+     - ``make crossings`` (doc/crossings.md).
+   * - R5
+     - Crossings close to rows (line regulation 4.5 mV at sf 0 C, 0.8 V).
+     - Costs margin
+     - Every crossing run once outside CI.
+     - ``make crossings`` (doc/crossings.md).
+   * - R6
+     - The project's own runner and table parser repeated the sign-off; two document
+       folders.
+     - Process
+     - Block benches are benches of signoff/lean.toml; ``make`` prints signoff's table;
+       one doc/ folder.
+     - ``make`` on a fresh clone.
+   * - R7
+     - A G drive resting at tens of nA each way makes g_m2 exceed g_mP with no load.
+     - Blocks rows
+     - Stage 2's tail rests at a few nA with no load and grows with MP's current.
+     - Rows gm_loop (15.8 dB at worst), pm_noload (75 deg).
+   * - R8
+     - The line step's path is stage 2's PMOS input with its source on VIN.
+     - Blocks a project row
+     - NMOS pair on O1 against VBN.
+     - Row line_step (see R3).
+   * - R9
+     - The trim residual left out the step's temperature error: 6.0 mV at ff 70 C for a
+       3 sigma sample.
+     - Blocks a row
+     - Untrimmed sigma 1.6 mV (the sigma route, design notes 3.7).
+     - Row trim (see R1); the three worst samples split in the design notes.
+   * - R10
+     - The VIN term of the trim residual: half of 2.65 mV at ss 0 C.
+     - Costs margin
+     - Line regulation under 1 mV.
+     - Row line_reg: 0.12 mV at worst.
+   * - R11
+     - The block shares of the current budget added to 130 nA against 125 measured.
+     - Process
+     - Each share measured once (design notes 7.1).
+     - Row iq: 127 nA at tt (row 150, target 140).
+
+4 Review of the stage-2 change
+------------------------------
+
+The proposed stage 2 (an NMOS pair on O1 against VBN with an adaptive tail sensing MP, 3:1
+push-pull mirrors on G), lean_ota's cascode mirror and the new Cc1 and Cc2 were given with
+the requirements to one fresh reviewer, who ran its own ngspice decks (schematic, nominal
+corners, no mismatch). Its faults and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - S1
+     - A 0 to 200 uA step from no load: 170 mV of undershoot at tt, 258 mV at ss 0 C with
+       VREF 0.4 V; the tail is only a few nA with no load.
+     - Costs margin
+     - Not fixed: three boosts tried (design notes 4.9), each costs its standing current in
+       iq. The case is kept as a row and listed.
+     - Row undershoot_noload (80 mV): 180 mV at ss_cold, listed in signoff/pending.
+   * - S2
+     - At 70 C, VREF 0.4 V, MP's leak holds G at VIN and O1 winds up 77 to 470 mV; from no
+       load VOUT falls to -78 mV at ff.
+     - Costs margin
+     - Leak sink in lean_pass (replica of MP at VSG = 0, mirrored 20 times), MDIS halved.
+     - Row undershoot at ff_hot, VREF 0.4 V: 37.7 mV (design copy); from no load 56 mV.
+   * - S3
+     - No-load gain margin 3.1 to 4.4 dB at VREF 0.4 V (ss and sf 0 C).
+     - Costs margin
+     - Three floor units in the tail; with the resized lean_ota.
+     - stb at VREF 0.4 V: 11 dB at ss_cold and sf 0 C (design copy); row gm_loop 15.8 dB.
+   * - S4
+     - The diode-side cascode leaves saturation at 70 C; mirror VSD differs by up to 23 mV.
+     - Costs margin
+     - ML two 10/20 in series, MLC 32/1 (design notes 2.5).
+     - New row mirror_window: 19 mV or more at every corner.
+   * - S5
+     - The tail mirror runs in triode from moderate load up; the sense branch carries 40 %
+       more than the tail can use.
+     - Cosmetic
+     - Not fixed: the pair's source bounds the tail at high load, as the clamp was meant to;
+       ground current at 200 uA is 1.1 to 2.7 uA.
+     - None.
+   * - S6
+     - An ideal current-sink load gives a false DC solution at 200 uA with VREF 0.4 V.
+     - Bench
+     - The stb and noise benches' loads collapse below about 0.1 V; transients start from a
+       VIN ramp.
+     - Rows pm, gm_loop: every run found the regulating operating point.
+   * - S7
+     - The proposed netlists were hand-edited after export; stage 2 had no schematic.
+     - Process
+     - lean_ota.sch edited, lean_stage2.sch typed out by xschem/lean_stage2.py.
+     - ``make netlist``.

@@ -1,6 +1,12 @@
 # LEAN design notes
 
-## lean_iref: self-cascode bias legs sized the wrong way round
+Design failures met while building LEAN, each with what was seen and the run that showed it, its
+cause and its fix, grouped by block. Figures are schematic unless a note says extracted.
+
+## 1 Reference, lean_iref
+
+### 1.1 Self-cascode bias legs sized the wrong way round
+
 First cut: the VCN and VCP legs used a narrow top (eight cascode units in series) over a wide
 bottom (fifteen in parallel). The cascode consumers' nodes read 0.05 V (VCN) and 0.07 V (VCP)
 at tt, under the 4 U_T + 30 mV floor. Cause: in weak inversion a self-cascode's middle node
@@ -8,7 +14,8 @@ sits at U_T ln(1 + S_top/S_bottom), so a wide bottom pulls it to millivolts. Fix
 cascode unit, bottom = a long narrow triode device (nfet_01v8_lvt 5 x 0.42/20 in series;
 pfet_01v8_lvt 0.42/10). Nodes now 0.163 to 0.223 V at every corner run.
 
-## lean_iref: start-up pull-up conducted nanoamperes
+### 1.2 Start-up pull-up conducted nanoamperes
+
 First cut: Z was pulled up by a pfet_01v8 0.42/20 with its gate at VSS. Z sat at 0.24 V with
 2.9 nA in the start-up branch at tt and 45 nA at ff 70 C, which also moved I0; at ss that
 geometry stops ngspice (the kit's bin gives Pclm < 0, fatal). Fix: Z is pulled up by a MIM
@@ -16,14 +23,81 @@ cap from VIN during the ramp and, in DC, by the off-state leak of a pfet_01v8_lv
 its gate at VIN; a VBN-gated nfet holds Z at VSS once running. Start-up branch now 1.6 pA at
 tt, 190 pA at ff 70 C.
 
-## lean_iref: cut start-up copy still starts when hot
+### 1.3 Cut start-up copy still starts when hot
+
 With the injector MSI removed the block stays off (pA) at 0 and 27 C and at ss 70 C, but
 starts by itself at ff 70 C, tt 70 C and (10 ms ramp) ff 27 C: the lvt PMOS mirror's leakage
 is enough to kick the loop. Cause: the leakage of pfet_01v8_lvt at VSG = 0 (0.37 nA for a 4/4
 at ff 70 C). Not fixed: a planted start-up-cut fault is detected only at the cold and
 room-temperature corners.
 
-## lean_iref: VTR does not track g_mb (design-review F4 open)
+## 2 Error amplifier, lean_ota
+
+### 2.1 Loop polarity: the mirror's output on the wrong folding node
+
+First closed loop (design deck, tt): VOUT sat at a rail. Cause: the OTA's output O1 was taken
+on the folding node of M2B (the VSNS side), which makes the loop positive: VSNS down, M2B up,
+that node's cascode current down, O1 up, G up, MP off. Fix: the PMOS mirror's diode sits on
+M2B's side (FP) and O1 on M1B's side (FN); FP is then also the node where trim current raises
+VOUT.
+
+### 2.2 VCP had no consumer in lean_ota (first cut)
+
+The plan's folded cascode had a low-voltage cascode PMOS mirror on VCP. At ff 70 C an lvt
+mirror device carries 5 nA at VSG 0.12 V, below the two saturation voltages (about 0.24 V)
+that a low-voltage cascode mirror needs, and a pfet_01v8 mirror needs more VSG than 0.8 V
+leaves at ss 0 C. Fix: lean_ota's mirror is a plain lvt mirror (W 20, L 20) and VCP now
+cascodes the trim units in lean_trim, holding their drains whatever FP, FN or the switches do.
+
+### 2.3 The fold ran at three times the pair current
+
+The share run of lean_ota alone (`signoff sim records/lean_ota.toml share`, tt, 30 samples, schematic, first-cut sizes) read 5.39 mV of offset sigma, 5.32 mV of it from the lvt mirror ML1/ML2 and 2.82 mV from the sinks. At the operating point the tail carried 7.6 nA, the sinks 16.2 nA and the cascode branches 12.4 nA, against 10, 10 and 5 nA planned, so the mirror's threshold mismatch reached the input about 8 times over. Cause: the sinks (nfet_01v8 20/20) carry 1.6 times the current that their W/L scales to from the VBN diode, and the tail (lvt 8/4) 0.76 times. Fix: sinks two 14/20 in series (6.3 nA), tail four lvt 8/10 (9.4 nA), pair 800/1 (same W/L, four times the area). The cascode branches carry 2.0 to 2.2 nA at every corner. Share run: 1.75 mV sigma; offset_sigma 1.64 mV over 100 samples (`signoff sim signoff/lean.toml offset --corner tt --samples 100`, schematic, before the stage-2 change).
+
+The share run sets each group's `delvto` alone (every other device at its nominal value) and reads the input offset of lean_ota between its bias and lean_trim. The table gives each group's sigma and its share of the summed variance.
+
+| Group | First cut, sigma (share) | Resized, sigma (share) |
+|---|---|---|
+| Pair M1B/M2B | 1.95 mV (9 %) | 1.12 mV (52 %) |
+| Fold sinks MN1/MN2 | 2.82 mV (20 %) | 0.68 mV (19 %) |
+| Cascodes MC1/MC2 | 0.37 mV (0.3 %) | 0.07 mV (0.2 %) |
+| lvt mirror ML1/ML2 | 5.32 mV (70 %) | 0.82 mV (28 %) |
+| Tail | 0.09 mV (0 %) | 0.02 mV (0 %) |
+| Whole lean_ota | 5.39 mV | 1.75 mV |
+
+The later changes of this section (the cascode mirror, ML as two 10/20 in series, MC 1.5/1) were not run through the share record again; offset_sigma reads 1.35 to 1.73 mV after them (`signoff sim signoff/lean.toml offset --schematic --corner tt,ss_cold,ff_hot`).
+
+### 2.4 O1 referred to VSS made the mirror set the line regulation
+
+With stage 2's pair comparing O1 with VBN, O1 no longer follows VIN, so the uncascoded lvt mirror ML2 saw all of a VIN change on its VSD. Line regulation read 4.1 mV (tt) and 4.5 mV (ss_cold) with a monotonic slope of about -20 mV/V (`signoff sim signoff/lean.toml line` on a design copy, schematic). A cascode on the output side alone cut it to 1 mV but gave a systematic offset of +12 to +19 mV, because ML2's VSD then differed from the diode ML1's. Fix: lvt cascodes MLC1/MLC2 on VCP on both sides, wide-swing (ML1's gate on the cascode's drain ND), so both mirror halves see the same VSD. Line regulation then 0.5 to 0.9 mV and the untrimmed error -0.7 to -1.6 mV on the same copy.
+
+### 2.5 The diode-side cascode left saturation at 70 C
+
+The fresh review of the stage-2 change found MLC1's VSD at 76 mV at ff 70 C against 118 mV for 4 U_T, and X1 - X2 from -3.1 to +23.5 mV over the corners (reviewer's schematic runs). After the trim resize the mirror carries only 2 nA and ML1's VSG at ff 70 C was 107 mV, less than the 4 U_T that ML1 alone needs: ML VSD 105 mV, MLC1 VSD 2 mV (probe bench on a design copy). Cause: a wide lvt device at 2 nA sits in deep weak inversion with a VSG near 0.1 V when hot. Fix: ML1 and ML2 each two 10/20 in series (W/L down 4 times at the same 400 um2, so VSG rises about 50 mV) and MLC 32/1 (its VSG down about 50 mV). ML's VSD is then 168 mV at ff 70 C and 218 mV at ss 0 C; MLC1 runs in triode at 70 C, which is harmless because both mirror halves stay saturated. Row mirror_window: 19 mV or more at every corner (`signoff sim signoff/lean.toml op --schematic --corner tt,ss_cold,ff_hot`).
+
+### 2.6 O1 too close to FN at ff 70 C
+
+The new row o1_window read -18.6 mV at ff_hot VREF 0.7 V. Cause: O1 rests at VBN (0.37 V at ff 70 C) while the low-current cascode MC1 (lvt 4/1 at 2 nA) held FN at about 0.26 V. Fix: MC1 and MC2 1.5/1, which lowers FN by about 35 mV. o1_window then 9 mV or more, fold_window 26 mV or more (least at ss_cold), pair_window 76 mV or more (same run as above).
+
+## 3 Trim, lean_trim
+
+### 3.1 Bit-dependent switch drop gave a code-0 offset (first cut)
+
+First cut: one 0.42/8 switch pair per bit whatever its current. Code 0 read -0.12 I_u and the
+steps ran 1.80 to 2.04 I_u. Cause: bit 4's switch carries 16 units, so its units' drains sat
+higher and each delivered less current (drain-voltage effect of the unit). Fix: switch m =
+number of units of the bit (and the fixed unit's switch m = 1), so every unit sees the same
+drain voltage: steps 1.999 to 2.001 I_u, code-0 offset under 1e-5 I_u.
+
+### 3.2 Trim step 3.05 mV a code (first cut)
+
+With 31 trim units in the VTR diode (I_u = I0/112.5, about 45 pA) the regulator moved 3.05 mV
+a code at tt. Cause: the OTA's input pair (W 400, L 0.5 at 5 nA) has a g_mb near 29 nS, not
+the 45 nS the unit was sized for. Fix: 47 units in the diode (I_u = I0/188); the step is now
+2.05 mV at tt, 1.85 at ss 0 C 0.8 V and 2.4 at ff 70 C 1.0 V (no mismatch, design deck). The
+spread is F4's: VTR is a plain mirror.
+
+### 3.3 VTR did not track g_mb (first cut, replaced)
+
 The VTR leg is a plain mirror (I_u = I0/112.5). I_u/g_mb on the bulk-driven pfet_01v8 is
 1.165 mV at tt 27 C and moves -8.4 % (ss 0 C) to +16.7 % (ff 70 C); process alone moves it
 under 2 %. Cause: g_mb/I_D falls as 1/U_T ((n-1)/n stays 0.20), and every ratio made from
@@ -31,55 +105,47 @@ U_T-based voltages is temperature-independent. Not fixed; a 1/U_T ratio needs a 
 voltage whose process spread would have to stay near 1.7 mV. Also, I_u = 45 pA gives 1.17 mV
 at tt, not 1.0 mV (g_mb at 5 nA is 38 nS): 37 diode units instead of 31 would give 1.0 mV.
 
-## lean_trim: bit-dependent switch drop gave a code-0 offset
-First cut: one 0.42/8 switch pair per bit whatever its current. Code 0 read -0.12 I_u and the
-steps ran 1.80 to 2.04 I_u. Cause: bit 4's switch carries 16 units, so its units' drains sat
-higher and each delivered less current (drain-voltage effect of the unit). Fix: switch m =
-number of units of the bit (and the fixed unit's switch m = 1), so every unit sees the same
-drain voltage: steps 1.999 to 2.001 I_u, code-0 offset under 1e-5 I_u.
+### 3.4 VTR settled in milliseconds (first cut, replaced)
 
-## Block benches: default gmin adds tens of picoamperes
-With ngspice's default gmin (1e-12 S across every junction) the trim step read 1.94 I_u and
-the steering error 0.46 I_u at tt. Cause: about a hundred junctions at 0.2 to 0.9 V each
-leaking 0.2 to 0.9 pA through gmin, a current the silicon does not have. Fix: the block
-benches set `.option gmin=1e-15`; the step then reads 2.000 I_u.
-
-## lean_iref: VTR settles in milliseconds
 At ss 0 C the trim bench's first codes read low when sampled 1.5 ms after the ramp. Cause: the
 VTR diode (31 units of 0.42/60, about 6.6 pF of gate) is charged by the 1.2 nA leg. Fix in the
 bench: codes start at 4 ms. For the regulator's start-up row the trim current takes about
 2 ms at ss 0 C to reach its value.
 
-## Loop polarity: the mirror's output on the wrong folding node
-First closed loop (design deck, tt): VOUT sat at a rail. Cause: the OTA's output O1 was taken
-on the folding node of M2B (the VSNS side), which makes the loop positive: VSNS down, M2B up,
-that node's cascode current down, O1 up, G up, MP off. Fix: the PMOS mirror's diode sits on
-M2B's side (FP) and O1 on M1B's side (FN); FP is then also the node where trim current raises
-VOUT.
+### 3.5 Units on VBP did not follow the tail
 
-## cap_mim_m3_1: MF does not multiply
-In the design deck Cc1 and Cc2 were written with `mf=`; the loop and step did not change with
-it. Cause: the kit's subcircuit takes only w, l and mult (m); an unknown mf is dropped. Fix:
-multiplicity by `m` (the xschem symbol writes both MF and m).
+First attempt (not kept): units made of the tail's own device on VBP (tail 64 x lvt 0.5/12, unit 4 of them in series). In a design deck the tail carried 4.5 nA at ss 0 C and 20.7 nA at ff 70 C, while the sinks carried 7.2 to 11.8 nA, so at ff 70 C the folding nodes rose to S. Cause: narrow devices follow the 4/4 VBP diode badly. Relative to tt, the current per W/L is 0.43 and 2.29 for 0.42/4, against 0.71 and 1.48 for 4/4. Fix: two mirrors. A leg of four tail devices in series on VBP carries about I_T/13 into an NMOS diode of 19 units, and 32 unit sinks on FP/FN mirror it. I_u/I_T stays within 1 % over the three corners.
 
-## False operating points with an ideal current load
-`op` at 200 uA found VOUT at -0.2 V with MP off, and the 10 ms start-up ramp stayed there.
-Cause: an ideal current sink keeps drawing its current at 0 V, so a state with VOUT pulled
-below VSS solves the equations. Fix in the benches: transients start from a VIN ramp with the
-load switched on after it; the stb and noise benches' load current collapses below about
-0.1 V; the start-up load is a resistor that draws {iload} at VREF; benches print no figure
-unless VOUT regulates.
+### 3.6 The midscale step carries 31 units' mismatch
 
-## Quiescent current 184 nA at tt
-First cut: iq read 184 nA against the 150 nA row (`signoff sim ... iq --corner tt`,
-schematic); lean_pass alone drew 124 nA (a design deck with one supply a block). Cause: MP and
-MDIS were pfet_01v8_lvt at L = 0.35 um, a short bin that leaks 38 nA (MP, W 200) and 91 nA
-(MDIS, same size, 0.7 V across it) at VSG = 0 at tt. Fix: MDIS at L 0.55 um, where the leak at
-ff 70 C over the leak at tt is largest (150), sized W 1400 to sink MP's ff 70 C leak at VREF
-0.4 and 0.7 V; MP at L 0.45 um, W 400 (261 uA at ss 0 C with G at 0.15 V). iq then 126 nA
-(run `signoff run`, schematic).
+`signoff sim signoff/lean.toml trim --samples 100` with 1/10 units read 2.87 mV at ff_hot sample 96 (untrimmed +1.10 mV, code -1). That die's step from code 0 to -1 was 3.11 mV, against 2.23 mV nominal. Cause: between codes 0 and -1 every bit switches, so bit 4's 16 units trade sides with the other 15 units and the fixed unit, and that one step carries sqrt(31) unit sigmas. Fix: units 2/10 (2.3 % a unit). Over 300 samples the worst then read 2.07 mV.
 
-## Load step: the larger MP's gate slowed G
+### 3.7 Trim step follows U_T: the sigma route, not a tracking leg (R9)
+
+The trimstep bench reads 1.79, 1.97 and 2.27 mV a code at ss_cold, tt and ff_hot. The step is 2 I_u / g_mb with I_u following I_T and g_mb following I_T / U_T. A leg that tracks I_T / U_T needs a temperature-independent voltage; the block has none except VREF, which moves from 0.4 to 0.7 V. So the untrimmed sigma was cut instead: at 1.64 mV a 3 sigma sample needs a code within +-3, where the step's temperature error adds at most 0.81 mV. The trim-step rows hold 1.7 to 2.3 mV a code (each code-to-code step 1.7 to 2.5 mV).
+
+The three worst of 300 trimmed samples (`signoff sim signoff/lean.toml trim --corner tt,ss_cold,ff_hot --samples 100`, schematic, with the first-cut stage 2), split into the terms of the trim residual budget, signed mV (the same sample number is the same die at every corner):
+
+| Sample | Half step | Step against temperature | Ratio mismatch | VIN | Drift and loop gain | Residual |
+|---|---|---|---|---|---|---|
+| ff_hot 88 | -0.40 | -0.50 | -0.03 | +0.05 | -1.19 | -2.07 |
+| ff_hot 31 | -0.95 | -0.24 | +0.06 | +0.03 | -0.83 | -1.93 |
+| ff_hot 50 | -0.92 | -0.24 | -0.25 | +0.04 | -0.34 | -1.71 |
+
+The drift and loop-gain term is the largest: -0.58 mV from 27 C to 70 C at ff nominally, the rest depends on the die. With the stage-2 change the trim row reads 1.91 mV at worst (ff_hot sample 29) over 3 x 30 samples (`signoff sim signoff/lean.toml trim offset --schematic --corner tt,ss_cold,ff_hot`); the split was not rerun.
+
+### 3.8 Trim step bench: a DC sweep of the code found the reference off
+
+A DC sweep of codes -16 to +15 (design deck, tt) read VOUT - VREF = -700 mV at codes -11 and -10, needed gmin stepping at every point and took 5 min for one corner. Cause: each code moves bits by a full rail through 10 kOhm, so Newton fails from the previous point, and ngspice's last fallback, a transient op from zero sources, leaves lean_iref in its zero-current state. Fix: a transient with one code a ms after the VIN ramp.
+
+### 3.9 Trim step bench: a reading that ended on the next code's edge
+
+With the stage-2 change the trimstep bench printed nothing at tt (`signoff sim signoff/lean.toml trimstep --schematic --corner tt`): one code's window read 0.74 mV peak to peak against the 0.5 mV stillness check. Cause: each reading ended at the instant the next code's edge began, and took in its first feedthrough. Fix: the readings end 20 us before the edge; steps 1.76 to 2.32 mV a code at the three corners.
+
+## 4 Stage 2 and the drive of G
+
+### 4.1 The larger MP's gate slowed G (first cut)
+
 With MP at L 0.55, W 660 (363 um2 of gate) the undershoot rose from 72 to 105 mV at tt and
 the overshoot to 132 mV (`signoff sim ... step --corner tt`, schematic). Cause: the step's first microseconds move G through Cc2 and then by
 stage 2's pull-down, whose charge grows with G's capacitance. Fix: MP at L 0.45 um (half the
@@ -88,14 +154,8 @@ base pull-down raised to 30 nA, and the mirror diode MS2 made small (0.5/0.5) so
 Undershoot 79.1 mV at tt, 75.9 at ss 0 C, 47.4 at ff 70 C (`signoff sim signoff/lean.toml
 step`, schematic).
 
-## Trim step 3.05 mV a code
-With 31 trim units in the VTR diode (I_u = I0/112.5, about 45 pA) the regulator moved 3.05 mV
-a code at tt. Cause: the OTA's input pair (W 400, L 0.5 at 5 nA) has a g_mb near 29 nS, not
-the 45 nS the unit was sized for. Fix: 47 units in the diode (I_u = I0/188); the step is now
-2.05 mV at tt, 1.85 at ss 0 C 0.8 V and 2.4 at ff 70 C 1.0 V (no mismatch, design deck). The
-spread is F4's: VTR is a plain mirror.
+### 4.2 Overshoot on load release, first attempts (first cut, second review case 2)
 
-## Overshoot on load release, first attempt (second review, case 2)
 The step bench reads 92 mV of overshoot at tt on the 200 uA to 1 uA release (`signoff run`,
 schematic). Cause: only the
 pull-up MS4 (30 nA) raises G, so MP keeps pushing current into VOUT until the rise couples
@@ -119,9 +179,87 @@ current, the unloaded loop a small one; the next attempt has to raise MP's floor
 (g_mP) without the iq row's 150 nA at tt, or shape stage 2's large-signal current without
 its small-signal g_m.
 
-## VCP had no consumer in lean_ota
-The plan's folded cascode had a low-voltage cascode PMOS mirror on VCP. At ff 70 C an lvt
-mirror device carries 5 nA at VSG 0.12 V, below the two saturation voltages (about 0.24 V)
-that a low-voltage cascode mirror needs, and a pfet_01v8 mirror needs more VSG than 0.8 V
-leaves at ss 0 C. Fix: lean_ota's mirror is a plain lvt mirror (W 20, L 20) and VCP now
-cascodes the trim units in lean_trim, holding their drains whatever FP, FN or the switches do.
+### 4.3 NMOS pair against VBN, with an adaptive tail (R2, R3, R7, R8)
+
+The first cut's stage 2 (a PMOS input on O1 with its source on VIN, an exponential pull-down and a fixed 30 nA pull-up) left undershoot at 79.8 mV, overshoot at 109 mV and a VIN step at 175 to 203 mV. The repair (reviewed before it was built, see the design review) is a symmetrical three-mirror stage: an nfet_01v8_lvt pair compares O1 with VBN, so at balance O1 rests at VBN and stage 2's current does not depend on VIN; MA1's current is mirrored 1:3 onto G as the pull-up, MA2's 1:3 as the pull-down. Its tail is a floor of three VBN units plus a 1:1 copy of a sense of MP (MPS, 1/25 of MP, gate on G) under a clamp (MCL on VBP). With no load the tail is a few nA, so the small-signal g_m2 stays near 0.1 to 0.2 uS against g_mP of about 0.8 uS at ss 0 C; under load the tail grows with MP's current, so the large-signal drive both ways grows with it and g_m2/g_mP stays about constant. Candidate runs on design copies (`signoff sim signoff/lean.toml step stb iq linestep line`, tt, ss_cold, ff_hot, schematic) gave, with a sense of 1/10: undershoot 29 mV, overshoot 22 mV, VIN step 8.6 mV at tt, but the no-load gain margin 7.45 dB at ss_cold and 71 mV of undershoot at ff_hot, VREF 0.4 V. The notes below fixed those.
+
+### 4.4 A weaker sense made the load step worse, not the loop better
+
+A sense device at L 1 um (W 20) in place of MP's own L cut iq to 111 nA but raised the undershoot to 80 mV at tt, and the no-load gain margin at ss_cold fell to 6.1 dB (design copy, same run). Cause: at 1 uA the tail is mostly the sense, and a long sense passes a far smaller share of MP's current, so the drive at the start of the step is lost; the no-load margin is set by the crossover against MP's output pole, not by g_m2. Fix: the sense keeps MP's L (0.45 um); 1/25 of MP's width was kept as the best of 1/10, 1/20 and 1/25.
+
+### 4.5 A larger Cc2 made the undershoot worse
+
+Cc2 at 2 pF and 3 pF gave undershoot of 41 and 45 mV at tt, against 31 mV at 1 pF and 26 mV at 0.5 pF (design copies, step bench). Cause: Cc2 adds to G's capacitance, which the stage-2 pull-down must move, more than it couples VOUT's dip into G. Fix: Cc2 0.5 pF (16 x 16 um).
+
+### 4.6 The no-load gain margin at ss 0 C is the crossover against MP's pole
+
+With Cc1 at 3.6 pF the no-load loop at ss_cold showed a resonant peak near 5 kHz and a gain margin of 6.75 to 7.45 dB (stb bench, design copies). With no load MP carries only IMIN there, so its output pole sits close to the crossover g_mb/Cc1, and the NMC pole pair is lightly damped. Fix: Cc1 5.4 pF (three 30 x 30 um units), gain margin 9.0 dB; with three floor units in the tail (fresh review, fault 3) and the resized lean_ota it reads 15.8 dB at VREF 0.7 V and 11 dB at VREF 0.4 V.
+
+### 4.7 The AC benches' operating point did not converge at ss 0 C
+
+One candidate (pull-down ratio 4, pull-up 2) printed no phase margin at ss_cold with no load and 1 uA: ngspice's op failed gmin and source stepping at the sign-off's gmin of 1e-15 S and fell back to a transient op that is no equilibrium (VOUT 77 mV above VREF, G at 0.59 V); a transient started from that state went to regulation. The stb bench's regulating check caught it (no value, not a wrong one). With gmin 1e-13 S the op converged. Fix: the symmetrical 3:1 stage, whose op converges at 1e-15 S at every corner run; the stb bench keeps the sign-off's gmin.
+
+### 4.8 O1 wound up when MP's leak held G at VIN
+
+At ff 70 C, VREF 0.4 V and light load MP's leak exceeds the load, G rests within 10 mV of VIN with the pull-up in triode, and the OTA integrates O1 above stage 2's balance point (77 mV at 1 uA, 470 mV with no load, fresh review fault 2). A load step then has to drag O1 that far before stage 2 pulls G down: 63 to 71 mV of undershoot at ff_hot VREF 0.4 V from 1 uA, and VOUT to -78 mV from no load. Fix: lean_pass gets a leak sink, MPL (MP at VSG = 0, 1/20 of its width) into an NMOS diode mirrored 20 times onto VOUT, so MP's leak is taken at every process and temperature and G does not rail; MDIS is halved (W 700), which pays back part of the sink's 18.6 nA at tt. Undershoot at ff_hot VREF 0.4 V then 37.7 mV from 1 uA and 56 mV from no load (design copy, step bench).
+
+### 4.9 No boost found for a load step from no load
+
+A 0 to 200 uA step reads 180 mV of undershoot at ss_cold and 137 mV at tt (row undershoot_noload, 80 mV, listed as open). With no load the tail is a few nA, so stage 2 moves G at a few mV a us while G must fall 150 to 200 mV in about 2 us. Attempts on design copies (step bench at istart = 0, stb at VREF 0.4 V, iq at tt): (1) a positive-feedback tail, a copy of MA2's current added to the tail: 125 mV at tt, iq 138 nA; (2) a capacitor from VOUT into a PMOS diode mirrored 4 times into the tail, unbiased: no change, because the diode sits off and the capacitor must first pull it 0.3 V down; (3) the same diode biased by a 0.42/4 to 0.42/8 VBN device: 93 to 121 mV at tt, but iq 148 to 176 nA. Each boost that acts at no load costs its standing current times the mirror ratio in iq. Not fixed; the datasheet states the load step from no load.
+
+## 5 Pass device, lean_pass
+
+### 5.1 Quiescent current 184 nA at tt (first cut)
+
+First cut: iq read 184 nA against the 150 nA row (`signoff sim ... iq --corner tt`,
+schematic); lean_pass alone drew 124 nA (a design deck with one supply a block). Cause: MP and
+MDIS were pfet_01v8_lvt at L = 0.35 um, a short bin that leaks 38 nA (MP, W 200) and 91 nA
+(MDIS, same size, 0.7 V across it) at VSG = 0 at tt. Fix: MDIS at L 0.55 um, where the leak at
+ff 70 C over the leak at tt is largest (150), sized W 1400 to sink MP's ff 70 C leak at VREF
+0.4 and 0.7 V; MP at L 0.45 um, W 400 (261 uA at ss 0 C with G at 0.15 V). iq then 126 nA
+(run `signoff run`, schematic).
+
+## 6 Benches and simulation
+
+### 6.1 Default gmin adds tens of picoamperes
+
+With ngspice's default gmin (1e-12 S across every junction) the trim step read 1.94 I_u and
+the steering error 0.46 I_u at tt. Cause: about a hundred junctions at 0.2 to 0.9 V each
+leaking 0.2 to 0.9 pA through gmin, a current the silicon does not have. Fix: the block
+benches set `.option gmin=1e-15`; the step then reads 2.000 I_u.
+
+### 6.2 Cap_mim_m3_1: MF does not multiply
+
+In the design deck Cc1 and Cc2 were written with `mf=`; the loop and step did not change with
+it. Cause: the kit's subcircuit takes only w, l and mult (m); an unknown mf is dropped. Fix:
+multiplicity by `m` (the xschem symbol writes both MF and m).
+
+### 6.3 False operating points with an ideal current load
+
+`op` at 200 uA found VOUT at -0.2 V with MP off, and the 10 ms start-up ramp stayed there.
+Cause: an ideal current sink keeps drawing its current at 0 V, so a state with VOUT pulled
+below VSS solves the equations. Fix in the benches: transients start from a VIN ramp with the
+load switched on after it; the stb and noise benches' load current collapses below about
+0.1 V; the start-up load is a resistor that draws {iload} at VREF; benches print no figure
+unless VOUT regulates.
+
+### 6.4 Line and load benches read levels that had not settled
+
+With Cc1 at 5.4 pF the line bench read 3.95 mV at ss_cold (row 5 mV), nearly all of it between its first two levels (`signoff sim signoff/lean.toml line`, design copy). Cause: the first level was read 1.0 to 1.2 ms after the VIN ramp, before the trim bias and Cc1 had settled (a VIN ramp leaves an error of about ramp rate x Cc1 / g_mb). The load bench read its 1 uA level at the same time. Fix: the first level is held 4 ms and every later level 1 ms (line) or 0.8 ms (load), read over its last 0.3 ms. Line regulation then 0.05 to 0.12 mV and load regulation 0.01 to 0.02 mV at the three corners (`signoff sim signoff/lean.toml line load --schematic --corner tt,ss_cold,ff_hot`); both benches list their figures in `as_printed`, since a tenth of a mV against a 5 mV row looks like a unit slip to the sign-off.
+
+## 7 Current budget
+
+### 7.1 Shares of the quiescent current at tt (R11)
+
+Each block's share of the quiescent current was measured once, from the iq bench's deck at tt with a 0 V ammeter in each block's VIN (schematic, design copy of commit d87ab4c). The table gives the current each block draws from VIN with no load, and what MP's share feeds.
+
+| Block | Current | Carries |
+|---|---|---|
+| lean_iref | 12.9 nA | reference, start-up and bias legs |
+| lean_ota | 13.8 nA | tail 9.4 nA, cascode branches |
+| lean_trim | 0.7 nA | the leg of the tail's device |
+| lean_stage2 | 33.2 nA | pair, mirrors, outputs, sense |
+| lean_pass (through MP) | 66.7 nA | IMIN 36.3, leak sink MLK 18.6, MDIS 10.9, replica MPL 0.9 |
+| Total | 127.3 nA | row iq 150 nA, target 140 nA |
+
+The shares add to the total. The leak sink costs 18.6 nA at tt because its replica sits at a larger VSD than MP does there; a smaller sink ratio would give back part of the windup at 70 C.
