@@ -70,8 +70,8 @@ Three reviewers read the first plan, each hunting one kind of fault.
      - The noise floor alone is about 142 uVrms against the 150 uVrms stretch row.
      - Stretch
      - A larger Cc1 lowers the band.
-     - Stretch row noise: 116 to 134 uVrms, met. Each device's contribution is not printed
-       yet (signoff/pending).
+     - Stretch row noise: 116 to 134 uVrms, met. Each device group's contribution in the
+       design notes (2.7).
 
 2 Second review of the plan
 ---------------------------

@@ -78,6 +78,22 @@ The fresh review of the stage-2 change found MLC1's VSD at 76 mV at ff 70 C agai
 
 The new row o1_window read -18.6 mV at ff_hot VREF 0.7 V. Cause: O1 rests at VBN (0.37 V at ff 70 C) while the low-current cascode MC1 (lvt 4/1 at 2 nA) held FN at about 0.26 V. Fix: MC1 and MC2 1.5/1, which lowers FN by about 35 mV. o1_window then 9 mV or more, fold_window 26 mV or more (least at ss_cold), pair_window 76 mV or more (same run as above).
 
+### 2.7 Output noise by device group (F8)
+
+The noise bench reads 116 to 134 uVrms from 10 Hz to 10 kHz, inside the 150 uVrms stretch row since Cc1 grew to 5.4 pF (330 uVrms in the first cut). Each device's integrated contribution was read once from the noise bench's deck at tt with per-device summaries (`noise v(vout) VREFS dec 20 10 10k 1`, schematic, commit d87ab4c, VREF's 1 MOhm noiseless as in the bench). The table gives each group's share of the 124 uVrms total and the part of it that is 1/f noise.
+
+| Group | Contribution | Share of power | 1/f part |
+|---|---|---|---|
+| Fold sinks MN1/MN2 | 73.4 uVrms | 35 % | 4 % |
+| Pair M1B/M2B | 62.9 uVrms | 26 % | 0 % |
+| lean_iref (through VBN, VBP) | 55.0 uVrms | 20 % | 12 % |
+| Stage 2 | 36.5 uVrms | 9 % | 75 % |
+| lean_trim (leg, diode and code-0 units) | 28.9 uVrms | 5 % | 0 % |
+| Mirror ML1/ML2 | 27.2 uVrms | 5 % | 0 % |
+| Tail, cascodes, lean_pass | 9.7 uVrms | 1 % | |
+
+The shot noise of the sinks and the pair over the bulk transconductance is most of it, as the plan's review estimated; the bias noise of lean_iref reaches the output through the sinks' and the tail's gates.
+
 ## 3 Trim, lean_trim
 
 ### 3.1 Bit-dependent switch drop gave a code-0 offset (first cut)
