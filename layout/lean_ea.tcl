@@ -14,6 +14,8 @@ file mkdir build/layout
 proc um {v} { expr {round($v * 200)} }
 proc at {x1 y1 x2 y2} { box values [um $x1] [um $y1] [um $x2] [um $y2] }
 proc rect {layer x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; paint $layer }
+proc min {args} { tcl::mathfunc::min {*}$args }
+proc max {args} { tcl::mathfunc::max {*}$args }
 
 # wires by centre line
 proc hwire {layer y x1 x2 {w 0.3}} {
@@ -29,15 +31,28 @@ proc vwire {layer x y1 y2 {w 0.3}} {
 proc via1 {x y} { at [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]; sky130::via1_draw }
 proc via2 {x y} { at [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]; sky130::via2_draw }
 proc via3 {x y} { at [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]; sky130::via3_draw }
-proc via12 {x y} { via1 $x $y; via2 $x $y }
 
-# label a port on metal; the number sets the port order
+# metal1 or metal2 up to metal3, with a patch for met3.6's minimum area
+proc stack {x y {from m1}} {
+    if {$from eq "m1"} { via1 $x $y }
+    via2 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# label a port on metal, over a small patch unless on a metal3 track; the number sets
+# the port order
 proc pin {name layer x y} {
     global port_count
+    if {$layer ne "m3"} {
+        set h [expr {$layer in {m1 m2} ? 0.2 : 0.3}]
+        rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
     at [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c $layer
     port make [incr port_count]
 }
+
+proc new_cell {name} { cellname create $name; load $name; select top cell }
 
 # ---- Transistors ----------------------------------------------------------------------
 # The kit's generator draws fingers as vertical poly, source and drain as vertical
@@ -67,18 +82,42 @@ proc mos {name type x y w l nf} {
 # diffusion width of a device, to space a row
 proc mos_width {l nf} { expr {$nf * ($l + 0.29) + 0.29} }
 
-# join a device's gate pads (bottom or top) with one metal1 bar
-proc gate_bar {dev side {x1 ""} {x2 ""}} {
-    set y [dict get $dev [expr {$side eq "bottom" ? "gb" : "gt"}]]
-    set g [dict get $dev g]
-    set p [dict get $dev pad]
+proc strip {d k} { lindex [dict get $d s] $k }
+
+# single-finger devices left to right from x, bottoms at y; items are name type w l
+proc row {x y gap items} {
+    global dev
+    foreach {name type w l} $items {
+        set dev($name) [mos $name $type $x $y $w $l 1]
+        set x [expr {$x + [mos_width $l 1] + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+# join the gate pads of devices (bottom or top) with one metal1 bar
+proc gate_bar {d side {x1 ""} {x2 ""}} {
+    set y [dict get $d [expr {$side eq "bottom" ? "gb" : "gt"}]]
+    set g [dict get $d g]
+    set p [dict get $d pad]
     if {$x1 eq ""} { set x1 [expr {[lindex $g 0] - $p}] }
     if {$x2 eq ""} { set x2 [expr {[lindex $g end] + $p}] }
     rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
     return $y
 }
+proc bar {names side} {
+    global dev
+    set first $dev([lindex $names 0])
+    set last $dev([lindex $names end])
+    gate_bar $first $side "" [expr {[lindex [dict get $last g] end] + [dict get $last pad]}]
+}
 
-proc strip {dev k} { lindex [dict get $dev s] $k }
+# a dummy's strips and top gate pad joined in metal1
+proc dummy_fill {name} {
+    global dev
+    set d $dev($name)
+    rect m1 [expr {[strip $d 0] - 0.115}] [expr {[dict get $d y1] - 0.4}] \
+        [expr {[strip $d 1] + 0.115}] [expr {[dict get $d gt] + 0.145}]
+}
 
 # ---- Wells and taps ---------------------------------------------------------------------
 # Tap rings by their contact centre lines, with a metal1 ring on top.
@@ -102,49 +141,130 @@ proc ptap_ring {x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; sky130::subconn_guard_draw; r
 # A ring split into columns by inner tap lines at xs. The inner lines' contacts stop
 # short of the ring, which two abutted rings would not do (licon.2 at the corners).
 proc tap_columns {kind xs y1 y2} {
-    lassign [expr {$kind eq "n" ? {nsd nsc} : {psd psc}}] diff cont
     set x1 [lindex $xs 0]
     set x2 [lindex $xs end]
     if {$kind eq "n"} { nwell_ring $x1 $y1 $x2 $y2 } else { ptap_ring $x1 $y1 $x2 $y2 }
-    foreach x [lrange $xs 1 end-1] {
-        at [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-        paint li
-        at [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
-        paint $cont
-        at [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
-        paint $diff
-        at [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
-        sky130::mcon_draw
-        rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-    }
+    foreach x [lrange $xs 1 end-1] { tap_line $kind $x $y1 $y2 }
+}
+proc tap_line {kind x y1 y2} {
+    lassign [expr {$kind eq "n" ? {nsd nsc} : {psd psc}}] diff cont
+    at [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    paint li
+    at [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
+    paint $cont
+    at [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    paint $diff
+    at [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
+    sky130::mcon_draw
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 }
 
 # ring centre lines around devices whose diffusion spans x0..x1, y0..y1
 proc ring_around {x0 y0 x1 y1} { list [expr {$x0 - 0.425}] [expr {$y0 - 0.83}] [expr {$x1 + 0.425}] [expr {$y1 + 0.83}] }
+proc ring_of {names {top ""}} {
+    global dev
+    set x0 [dict get $dev([lindex $names 0]) x0]
+    set x1 [dict get $dev([lindex $names end]) x1]
+    set y0 [min {*}[lmap n $names { dict get $dev($n) y0 }]]
+    set y1 [max {*}[lmap n $names { dict get $dev($n) y1 }]]
+    ring_around $x0 $y0 $x1 $y1
+}
 
-proc new_cell {name} { cellname create $name; load $name; select top cell }
+# ---- Channels ---------------------------------------------------------------------------
+# Nets between rows run on metal3 tracks, one a net, 0.8 um apart. A terminal reaches
+# its track through a via1 and a metal2 drop; tracks of one net in two channels are
+# joined by a metal4 riser. Tracks are painted last, from their leftmost to their
+# rightmost connection.
+set drops {}
+proc channel {name y nets} {
+    global track
+    foreach net $nets {
+        set track($name,$net) $y
+        set y [expr {$y + 0.8}]
+    }
+    return [expr {$y - 0.8}]
+}
+proc track {ch net} { global track; return $track($ch,$net) }
+proc reach {ch net x} { global reach; lappend reach($ch,$net) $x }
+
+proc drop {x y ch net} {
+    global drops
+    set yt [track $ch $net]
+    set lo [expr {min($y, $yt)}]
+    set hi [expr {max($y, $yt)}]
+    foreach other $drops {
+        lassign $other ox olo ohi onet
+        if {$onet ne $net && abs($ox - $x) < 0.5 && $olo < $hi + 0.5 && $lo < $ohi + 0.5} {
+            puts "CLASH $net at $x $lo..$hi with $onet at $ox $olo..$ohi"
+        }
+    }
+    lappend drops [list $x $lo $hi $net]
+    via1 $x $y
+    vwire m2 $x $y $yt
+    via2 $x $yt
+    reach $ch $net $x
+}
+
+# a strip (0 left, 1 right) or the gate (pad nearer the track) of a device to a track;
+# a strip that spans the track's height meets it without a drop
+proc tie {name term ch net} {
+    global dev
+    set d $dev($name)
+    set yt [track $ch $net]
+    set y0 [dict get $d y0]
+    set y1 [dict get $d y1]
+    if {$term eq "g"} {
+        set x [lindex [dict get $d g] 0]
+        set y [dict get $d [expr {$yt > $y1 ? "gt" : "gb"}]]
+    } else {
+        set x [strip $d $term]
+        set mid [expr {($y0 + $y1) / 2.0}]
+        set y [min [max $yt [min [expr {$y0 + 0.3}] $mid]] [max [expr {$y1 - 0.3}] $mid]]
+    }
+    drop $x $y $ch $net
+}
+
+proc riser {net x args} {
+    set ys {}
+    foreach a $args {
+        if {[string is double -strict $a]} {
+            set y $a
+        } else {
+            set y [track $a $net]
+            reach $a $net $x
+        }
+        via3 $x $y
+        lappend ys $y
+    }
+    vwire m4 $x [min {*}$ys] [max {*}$ys] 0.4
+}
+
+proc draw_tracks {} {
+    global reach track
+    foreach key [array names reach] {
+        set xs $reach($key)
+        hwire m3 $track($key) [expr {[min {*}$xs] - 0.1}] [expr {[max {*}$xs] + 0.1}] 0.4
+    }
+}
+
+# ==== Floor plan ======================================================================
+# lean_ota and stage 2 share three channels: channel 1 between the pair and the sinks,
+# channel 2 between the sinks and the mirror, channel 3 inside the mirror's n-well above
+# the mirror. The Miller capacitors sit on top; lean_trim takes the right-hand column.
+
+set gap       0.5
+set pair_y    6.0
+set pair_top  [expr {$pair_y + 20.0}]
+set ch1_y     [expr {$pair_top + 1.83}]
+set ch1_end   [channel ch1 $ch1_y {FN FP n1 n2 NT VSS}]
+set sink_y    [expr {$ch1_end + 1.6}]
+set ch2_y     [expr {$sink_y + 14.0 + 1.83}]
+set ch2_end   [channel ch2 $ch2_y {VBN VCN O1 ND NB2 NA1 NA2 NB3 G VBP VCP}]
+set mirr_y    [expr {$ch2_end + 1.6}]
+set ch3_y     [expr {$mirr_y + 10.0 + 1.0}]
+set ch3_end   [channel ch3 $ch3_y {NS1 NB2 VIN mid1 X1 mid2 X2}]
 
 # ==== lean_ota ========================================================================
-# Pair at the bottom, fold sinks above it, the cascodes, then the lvt mirror. The tail
-# MT is drawn in lean_trim's unit array, beside the units that copy it.
-
-set pair_type   sky130_fd_pr__pfet_01v8
-set pair_w      400
-set pair_l      0.5
-set pair_nf     20
-set sink_type   sky130_fd_pr__nfet_01v8
-set sink_w      20
-set sink_l      20
-set casc_type   sky130_fd_pr__nfet_01v8_lvt
-set casc_w      4
-set casc_l      1
-set mirr_type   sky130_fd_pr__pfet_01v8_lvt
-set mirr_w      20
-set mirr_l      20
-
-set gap         0.5
-set well_gap    3.0
-set ota_x0      2.0
 
 new_cell lean_ota
 
@@ -153,22 +273,22 @@ new_cell lean_ota
 # dummy finger at each end of every group. M1B (A) sits in a U-shaped n-well on INP
 # whose arms hold its halves; M2B (B) sits in its own n-well on INN inside the U.
 # The dummies are tied to their well on every terminal.
-set half_nf   [expr {$pair_nf / 2}]
-set half_w    [expr {$pair_w / 2.0}]
-set finger_w  [expr {$half_w / $half_nf}]
+set pair_type sky130_fd_pr__pfet_01v8
+set pair_l    1
+set half_nf   20
+set half_w    400
+set finger_w  20
+set well_gap  3.0
+set u_drop    4.0
+
 set half_dx   [mos_width $pair_l $half_nf]
 set dummy_dx  [mos_width $pair_l 1]
 set arm_dx    [expr {2 * $dummy_dx + $half_dx + 2 * $gap}]
 set mid_dx    [expr {2 * $dummy_dx + 2 * $half_dx + 3 * $gap}]
-set sink_dx   [mos_width $sink_l 1]
-set row_dx    [expr {4 * $sink_dx + 3 * $gap}]
-set centre    [expr {$ota_x0 + $row_dx / 2.0}]
 set arm_step  [expr {$well_gap + 0.85}]
-set xb        [expr {$centre - $mid_dx / 2.0}]
-set xa        [expr {$xb - $arm_step - $arm_dx}]
+set xa        0.425
+set xb        [expr {$xa + $arm_dx + $arm_step}]
 set xa2       [expr {$xb + $mid_dx + $arm_step}]
-set pair_y    6.0
-set u_drop    4.0
 
 proc pair_group {tag x y halves} {
     global pair_type pair_l half_nf half_w finger_w dummy_dx half_dx gap
@@ -187,9 +307,8 @@ lassign [pair_group A1 $xa  $pair_y {M1B_a}]        dA1l dA1r halvesA1
 lassign [pair_group B  $xb  $pair_y {M2B_a M2B_b}]  dBl  dBr  halvesB
 lassign [pair_group A2 $xa2 $pair_y {M1B_b}]        dA2l dA2r halvesA2
 set halvesA [concat $halvesA1 $halvesA2]
-set pair_top [expr {$pair_y + $finger_w}]
 
-# wells
+# wells; the U's arms are also joined in metal1 under the INN well
 lassign [ring_around $xa $pair_y [expr {$xa + $arm_dx}] $pair_top] ra1x1 ra1y1 ra1x2 ra1y2
 set ra1y1 [expr {$ra1y1 - $u_drop}]
 nwell_ring $ra1x1 $ra1y1 $ra1x2 $ra1y2
@@ -200,26 +319,28 @@ lassign [ring_around $xb $pair_y [expr {$xb + $mid_dx}] $pair_top] rbx1 rby1 rbx
 nwell_ring $rbx1 $rby1 $rbx2 $rby2
 # bottom of the U, kept 1.5 um clear of the INN well
 rect nwell $ra1x1 [expr {$ra1y1 - 0.265}] $ra2x2 [expr {$rby1 - 0.265 - 1.5}]
+hwire m1 $ra1y1 $ra1x2 $ra2x1 0.23
 
 # dummies: strips and gate to the ring's top side
 foreach d [list $dA1l $dA1r $dBl $dBr $dA2l $dA2r] {
     rect m1 [expr {[strip $d 0] - 0.115}] [expr {$pair_top - 0.4}] [expr {[strip $d 1] + 0.115}] $ra1y2
 }
 
-# gates on VSS: one bar a half, joined in metal2
+# gates on VSS: one bar a half, joined in metal2 and taken out to the left edge
 set gate_y [expr {$pair_y - 0.32}]
 foreach h [concat $halvesA $halvesB] {
     gate_bar $h bottom
     foreach x [dict get $h g] { via1 $x $gate_y }
 }
-set vss_gate_x1 [expr {[lindex [dict get [lindex $halvesA1 0] g] 0]}]
-set vss_gate_x2 [expr {[lindex [dict get [lindex $halvesA2 0] g] end]}]
-hwire m2 $gate_y $vss_gate_x1 $vss_gate_x2
+set vss_left -2.0
+hwire m2 $gate_y $vss_left [lindex [dict get [lindex $halvesA2 0] g] end]
+stack $vss_left $gate_y m2
 
-# source S on even strips, drains on odd strips
+# source S on even strips, drains on odd strips; FN's bus crosses the INN well below
+# FP's, so FN rises from an arm and FP from the middle
 set s_y  [expr {$pair_y + 1.0}]
-set fp_y [expr {$pair_top - 2.5}]
-set fn_y [expr {$pair_top - 1.0}]
+set fn_y [expr {$pair_top - 2.5}]
+set fp_y [expr {$pair_top - 1.0}]
 proc bus_strips {devs parity y} {
     set xs {}
     foreach d $devs {
@@ -229,592 +350,451 @@ proc bus_strips {devs parity y} {
             incr k
         }
     }
-    hwire m2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    hwire m2 $y [min {*}$xs] [max {*}$xs]
     return $xs
 }
-bus_strips [concat $halvesA $halvesB] 0 $s_y
+set s_xs [bus_strips [concat $halvesA $halvesB] 0 $s_y]
 bus_strips $halvesA 1 $fn_y
 bus_strips $halvesB 1 $fp_y
+drop [strip [lindex $halvesA1 0] 19] $fn_y ch1 FN
+drop [strip [lindex $halvesA2 0] 1] $fn_y ch1 FN
+drop [strip [lindex $halvesB 0] 19] $fp_y ch1 FP
+drop [strip [lindex $halvesB 1] 1] $fp_y ch1 FP
 
-# ---- Fold sinks MN1, MN2 ----------------------------------------------------------------
-# Two halves each, interdigitated A B B A (A = MN1 on FN, B = MN2 on FP). Drains face
-# outwards on A and inwards on B, so the row is symmetric; the sources sit beside each
-# other and drop to the ring on VSS. Gates on the bottom pads (VBN).
-set sink_y   [expr {$pair_top + 0.83 + 4.0 + 0.83}]
-set sinks {}
-set x $ota_x0
-foreach name {MN1_a MN2_a MN2_b MN1_b} {
-    lappend sinks [mos $name $sink_type $x $sink_y [expr {$sink_w / 2.0}] $sink_l 1]
-    set x [expr {$x + $sink_dx + $gap}]
-}
-set sink_top [expr {$sink_y + $sink_w / 2.0}]
-lassign [ring_around $ota_x0 $sink_y [expr {$ota_x0 + $row_dx}] $sink_top] rsx1 rsy1 rsx2 rsy2
+# ---- Fold sinks and NMOS cascodes -------------------------------------------------------
+# MN1A MN2A MN2B MN1B, so each side's series pair has its centroid at the row's
+# centre; MC1 and MC2 at the ends.
+set sink_type  sky130_fd_pr__nfet_01v8
+set casc_type  sky130_fd_pr__nfet_01v8_lvt
+set x [row $xa $sink_y $gap [list MC1 $casc_type 1.5 1]]
+set x [row [expr {$x + 1.0}] $sink_y $gap [list MN1A $sink_type 14 20 MN2A $sink_type 14 20 \
+    MN2B $sink_type 14 20 MN1B $sink_type 14 20]]
+set x [row [expr {$x + 1.0}] $sink_y $gap [list MC2 $casc_type 1.5 1]]
+lassign [ring_of {MC1 MN1A MN2A MN2B MN1B MC2}] rsx1 rsy1 rsx2 rsy2
 ptap_ring $rsx1 $rsy1 $rsx2 $rsy2
-set vbn_y [gate_bar [lindex $sinks 0] bottom [expr {[strip [lindex $sinks 0] 0] + 0.3}] [expr {[strip [lindex $sinks 3] 1] - 0.3}]]
+drop [expr {[dict get $dev(MN1A) x0] + 5.0}] $rsy1 ch1 VSS
 
-set fp_bus_y [expr {$rsy2 + 0.95}]
-set fn_bus_y [expr {$rsy2 + 1.95}]
-lassign $sinks sA0 sB1 sB2 sA3
-foreach {dev k} [list $sA0 1 $sB1 0 $sB2 1 $sA3 0] {
-    set x [strip $dev $k]
-    via1 $x [expr {$sink_y + 0.4}]
-    vwire m2 $x [expr {$sink_y + 0.4}] $rsy1
-    via1 $x $rsy1
+foreach {name left right} {MC1 FN O1  MN1A FN n1  MN2A FP n2  MN2B n2 VSS  MN1B n1 VSS  MC2 FP ND} {
+    tie $name 0 [expr {$left in {O1 ND} ? "ch2" : "ch1"}] $left
+    tie $name 1 [expr {$right in {O1 ND} ? "ch2" : "ch1"}] $right
 }
-foreach {dev k y} [list $sA0 0 $fn_bus_y $sB1 1 $fp_bus_y $sB2 0 $fp_bus_y $sA3 1 $fn_bus_y] {
-    set x [strip $dev $k]
-    via1 $x [expr {$sink_top - 0.4}]
-    vwire m2 $x [expr {$sink_top - 0.4}] $y
-}
-hwire m2 $fn_bus_y [strip $sA0 0] [strip $sA3 1]
+tie MC1 g ch2 VCN
+tie MC2 g ch2 VCN
+bar {MN1A MN2A MN2B MN1B} top
+tie MN1A g ch2 VBN
 
-# ---- Cascodes MC1, MC2 -------------------------------------------------------------------
-# Placed symmetrically about the row's centre; FN and FP rise to their sources on
-# metal3, from the pair's buses through the sink row.
-set casc_y   [expr {$fn_bus_y + 2.5}]
-set casc_off 7.9
-set casc_dx  [mos_width $casc_l 1]
-set mc1 [mos MC1 $casc_type [expr {$centre - $casc_off}] $casc_y $casc_w $casc_l 1]
-set mc2 [mos MC2 $casc_type [expr {$centre + $casc_off - $casc_dx}] $casc_y $casc_w $casc_l 1]
-set casc_top [expr {$casc_y + $casc_w}]
-lassign [ring_around [dict get $mc1 x0] $casc_y [dict get $mc1 x1] $casc_top] rc1x1 rc1y1 rc1x2 rc1y2
-ptap_ring $rc1x1 $rc1y1 $rc1x2 $rc1y2
-lassign [ring_around [dict get $mc2 x0] $casc_y [dict get $mc2 x1] $casc_top] rc2x1 rc2y1 rc2x2 rc2y2
-ptap_ring $rc2x1 $rc2y1 $rc2x2 $rc2y2
+# ---- PMOS mirror and cascodes -------------------------------------------------------------
+# ML1A ML2A ML2B ML1B like the sinks, MLC1 and MLC2 at the ends. The row is offset
+# 0.7 um from the sinks so that their drops into channel 2 never share an x.
+set mirr_type sky130_fd_pr__pfet_01v8_lvt
+set x [row [expr {$xa + 0.7}] $mirr_y $gap [list MLC1 $mirr_type 32 1]]
+set x [row [expr {$x + 1.0}] $mirr_y $gap [list ML1A $mirr_type 10 20 ML2A $mirr_type 10 20 \
+    ML2B $mirr_type 10 20 ML1B $mirr_type 10 20]]
+set mirr_x1 [row [expr {$x + 1.0}] $mirr_y $gap [list MLC2 $mirr_type 32 1]]
 
-set fn_x [strip $mc1 0]
-set fp_x [strip $mc2 1]
-hwire m2 $fp_bus_y [strip $sB1 1] $fp_x
-foreach {x y0 y1 ybus} [list $fn_x $fn_y $casc_y $fn_bus_y  $fp_x $fp_y $casc_y $fp_bus_y] {
-    via2 $x $y0
-    via2 $x $ybus
-    vwire m3 $x $y0 [expr {$y1 + 0.4}] 0.4
-    via12 $x [expr {$y1 + 0.4}]
+foreach {name left right} {ML1A mid1 VIN  ML2A VIN mid2  ML2B mid2 X2  ML1B X1 mid1} {
+    tie $name 0 ch3 $left
+    tie $name 1 ch3 $right
 }
-
-# VCN on the bottom pads, out to the left edge
-set vcn_y [dict get $mc1 gb]
-gate_bar $mc1 bottom
-gate_bar $mc2 bottom
-via1 [lindex [dict get $mc1 g] 0] $vcn_y
-via1 [lindex [dict get $mc2 g] 0] $vcn_y
-hwire m2 $vcn_y [expr {$ota_x0 - 6.0}] [lindex [dict get $mc2 g] 0]
-
-# ---- Mirror ML1, ML2 --------------------------------------------------------------------
-# A B B A again (A = ML1, the diode on ND; B = ML2 on O1), in one n-well on VIN. The
-# gates share the bottom bar, which the outer ML1 drains join directly.
-set mirr_y   [expr {$casc_top + 0.83 + 2.5 + 0.83}]
-set mirrors {}
-set x $ota_x0
-foreach name {ML1_a ML2_a ML2_b ML1_b} {
-    lappend mirrors [mos $name $mirr_type $x $mirr_y [expr {$mirr_w / 2.0}] $mirr_l 1]
-    set x [expr {$x + $sink_dx + $gap}]
-}
-set mirr_top [expr {$mirr_y + $mirr_w / 2.0}]
-lassign [ring_around $ota_x0 $mirr_y [expr {$ota_x0 + $row_dx}] $mirr_top] rmx1 rmy1 rmx2 rmy2
-nwell_ring $rmx1 $rmy1 $rmx2 $rmy2
-lassign $mirrors mA0 mB1 mB2 mA3
-set nd_y [gate_bar $mA0 bottom [expr {[strip $mA0 0] - 0.115}] [expr {[strip $mA3 1] + 0.115}]]
-foreach x [list [strip $mA0 0] [strip $mA3 1]] {
-    rect m1 [expr {$x - 0.115}] $nd_y [expr {$x + 0.115}] [expr {$mirr_y + 0.5}]
-}
-foreach {dev k} [list $mA0 1 $mB1 0 $mB2 1 $mA3 0] {
-    set x [strip $dev $k]
-    via1 $x [expr {$mirr_top - 0.4}]
-    vwire m2 $x [expr {$mirr_top - 0.4}] $rmy2
-    via1 $x $rmy2
-}
-
-# O1: MC1's drain and ML2's drains on a bus under the mirror
-set o1_y [expr {($rc1y2 + $rmy1) / 2.0}]
-foreach {x} [list [strip $mB1 1] [strip $mB2 0]] {
-    via1 $x [expr {$mirr_y + 0.4}]
-    vwire m2 $x [expr {$mirr_y + 0.4}] $o1_y
-}
-set o1_x [strip $mc1 1]
-via1 $o1_x [expr {$casc_top - 0.4}]
-vwire m2 $o1_x [expr {$casc_top - 0.4}] $o1_y
-hwire m2 $o1_y $o1_x [strip $mB2 0]
-
-# ND: MC2's drain up to the gate bar
-set nd_x [strip $mc2 0]
-via1 $nd_x [expr {$casc_top - 0.4}]
-vwire m2 $nd_x [expr {$casc_top - 0.4}] $nd_y
-via1 $nd_x $nd_y
-
-# ==== lean_trim =======================================================================
-# One row a unit: the three-device unit source on VTR, its cascode on VCP and its pair of
-# steering switches, so a bit of weight 2^k is 2^k rows and each bit's copies of the
-# cascode and switches are parallel devices. Rows are ordered by the trailing zeros of
-# their number: bits 4 to 1 then share one centroid at the array's centre, bit 0 sits
-# next to the tail MT at the centre and the fixed unit at the top. A dummy row closes
-# each edge. Columns have their own tap lines on VIN; per-bit nets run in metal3
-# columns over the cell.
-
-set unit_type   sky130_fd_pr__pfet_01v8_lvt
-set unit_w      0.42
-set unit_l      20
-set kasc_l      4
-set switch_l    8
-set tail_w      8
-set tail_l      4
-set tail_parts  1
-set inv_w       0.42
-set inv_l       4
-set row_pitch   2.0
-set bus_pitch   0.7
-set bits        {0 1 2 3 4 F}
-
-new_cell lean_trim
-
-# row order
-set order {}
-for {set s 1} {$s <= 32} {incr s} {
-    set tz 0
-    while {($s >> $tz) % 2 == 0} { incr tz }
-    lappend order [lindex {4 3 2 1 0 F} $tz]
-}
-set rows [concat dummy [lrange $order 0 15] [lrepeat $tail_parts tail] [lrange $order 16 end] dummy]
-
-# column tap lines and diffusion origins
-set margin  [expr {[llength $bits] * $bus_pitch + 0.6}]
-set lines   {0.0}
-set diffs   {}
-foreach {l m} [list $unit_l 0 $unit_l 0 $unit_l 0 $kasc_l $margin $switch_l $margin $switch_l 0] {
-    set x [lindex $lines end]
-    lappend diffs [expr {$x + $m + 0.425}]
-    lappend lines [expr {$x + $m + [mos_width $l 1] + 0.85}]
-}
-set col_l [list $unit_l $unit_l $unit_l $kasc_l $switch_l $switch_l]
-
-# bus columns: Ub in the cascode column's margin, Cb in the switch column's margin
-foreach b $bits i {0 1 2 3 4 5} {
-    set ubus($b) [expr {[lindex $lines 3] + 0.5 + $i * $bus_pitch}]
-    set cbus($b) [expr {[lindex $lines 4] + 0.5 + $i * $bus_pitch}]
-}
-# gate buses over the switches' gates
-set gp [expr {[lindex $diffs 4] + 0.29 + 0.6}]
-set gn [expr {[lindex $diffs 5] + 0.29 + 0.6}]
-foreach b {0 1 2 3 4} i {0 1 2 3 4} {
-    set pgate($b) [expr {$gp + $i * $bus_pitch}]
-    set ngate($b) [expr {$gn + $i * $bus_pitch}]
-}
-set ngate(F)  [expr {$gn + 5 * $bus_pitch}]
-set vtr_x     [expr {[lindex $diffs 1] + 0.29 + $unit_l / 2.0}]
-set vcp_x     [expr {[lindex $diffs 3] + 0.29 + $kasc_l / 2.0 - 1.0}]
-set vbp_x     [expr {[lindex $diffs 3] + 0.29 + $kasc_l / 2.0 + 1.0}]
-
-# strip of a one-finger device, by column and side
-proc cstrip {c side} {
-    global diffs col_l
-    expr {[lindex $diffs $c] + 0.145 + ($side eq "r" ? [lindex $col_l $c] + 0.29 : 0)}
-}
-proc stub_left {c y} {
-    global lines
-    rect m1 [lindex $lines $c] $y [expr {[cstrip $c l] + 0.115}] [expr {$y + 0.42}]
-}
-proc stub_right {c y} {
-    global lines
-    rect m1 [expr {[cstrip $c r] - 0.115}] $y [lindex $lines [expr {$c + 1}]] [expr {$y + 0.42}]
-}
-proc jump {c1 s1 c2 s2 y} {
-    set xa [cstrip $c1 $s1]
-    set xb [cstrip $c2 $s2]
-    via1 $xa $y
-    via1 $xb $y
-    hwire m2 $y $xa $xb
-}
-
-# ---- Rows ------------------------------------------------------------------------------
-set y 0.0
-foreach b $bits { set count($b) 0 }
-set tail_count 0
-set first_y $y
-foreach r $rows {
-    set yc [expr {$y + $unit_w / 2.0}]
-    set yt [expr {$y + $unit_w + 0.32}]
-    if {$r eq "tail"} {
-        set part_w [expr {double($tail_w) / $tail_parts}]
-        set mt [mos MT_[incr tail_count] $unit_type [lindex $diffs 3] $y $part_w $tail_l 1]
-        stub_left 3 $y
-        set xs [cstrip 3 r]
-        via12 $xs [expr {$y + 0.21}]
-        set tail_s_x $xs
-        gate_bar $mt top
-        via12 $vbp_x [dict get $mt gt]
-        foreach c {0 1 2 4 5} {
-            set d [mos D${tail_count}_$c $unit_type [lindex $diffs $c] $y $unit_w [lindex $col_l $c] 1]
-            stub_left $c $y
-            stub_right $c $y
-            gate_bar $d top [lindex [dict get $d g] 0] [lindex $lines [expr {$c + 1}]]
-        }
-        set y [expr {$y + $part_w + 1.6}]
-        continue
-    }
-    if {$r eq "dummy"} {
-        foreach c {0 1 2 3 4 5} {
-            set d [mos D[format %.0f [expr {$y * 10}]]_$c $unit_type [lindex $diffs $c] $y $unit_w [lindex $col_l $c] 1]
-            stub_left $c $y
-            stub_right $c $y
-            gate_bar $d top [lindex [dict get $d g] 0] [lindex $lines [expr {$c + 1}]]
-        }
-        set y [expr {$y + $row_pitch}]
-        continue
-    }
-    set b $r
-    set j $count($b)
-    incr count($b)
-    set u0 [mos MUU${b}_${j}_0 $unit_type [lindex $diffs 0] $y $unit_w $unit_l 1]
-    set u1 [mos MUU${b}_${j}_1 $unit_type [lindex $diffs 1] $y $unit_w $unit_l 1]
-    set u2 [mos MUU${b}_${j}_2 $unit_type [lindex $diffs 2] $y $unit_w $unit_l 1]
-    set mk [mos MK${b}_$j $unit_type [lindex $diffs 3] $y $unit_w $kasc_l 1]
-    set sn [mos MSN${b}_$j $unit_type [lindex $diffs 5] $y $unit_w $switch_l 1]
-    stub_left 0 $y
-    jump 0 r 1 l $yc
-    jump 1 r 2 l $yc
-    jump 2 r 3 l $yc
-    via2 $ubus($b) $yc
-    if {$b eq "F"} {
-        jump 3 r 5 l $yc
-        via2 $cbus($b) $yc
-    } else {
-        set sp [mos MSP${b}_$j $unit_type [lindex $diffs 4] $y $unit_w $switch_l 1]
-        jump 3 r 4 l $yc
-        via2 $cbus($b) $yc
-        set xa [cstrip 4 l]
-        set xb [cstrip 5 l]
-        set yu [expr {$y + 1.3}]
-        vwire m2 $xa $yc $yu
-        hwire m2 $yu $xa $xb
-        vwire m2 $xb $yu $yc
-        via1 $xb $yc
-        via12 [cstrip 4 r] $yc
-        gate_bar $sp top
-        via12 $pgate($b) $yt
-    }
-    via12 [cstrip 5 r] $yc
-    foreach d [list $u0 $u1 $u2 $mk $sn] { gate_bar $d top }
-    foreach d [list $u0 $u1 $u2] { via1 [lindex [dict get $d g] 0] $yt }
-    hwire m2 $yt [lindex [dict get $u0 g] 0] [lindex [dict get $u2 g] 0]
-    via2 $vtr_x $yt
-    via12 $vcp_x $yt
-    via12 $ngate($b) $yt
-    set y [expr {$y + $row_pitch}]
-}
-set last_y [expr {$y - $row_pitch + $unit_w}]
-set trim_bot [expr {$first_y - 0.83}]
-set trim_top [expr {$last_y + 0.83}]
-tap_columns n $lines $trim_bot $trim_top
-
-# bus columns
-foreach b $bits {
-    vwire m3 $ubus($b) $first_y $last_y
-    vwire m3 $cbus($b) $first_y $last_y
-}
-set trim_fp_x [cstrip 4 r]
-set trim_fn_x [cstrip 5 r]
-foreach x [list $vtr_x $vcp_x $vbp_x $tail_s_x $trim_fp_x $trim_fn_x] {
-    vwire m3 $x $first_y $last_y
-}
-
-# ---- Bit inverters ----------------------------------------------------------------------
-# Under the array, one column each; TRIMk and TBk reach the gate columns on metal2
-# jogs below the inverters, each at its own height.
-set inv_dx  [expr {[mos_width $inv_l 1] + 0.85}]
-set inv_pt  [expr {$trim_bot - 0.6}]
-set inv_py  [expr {$inv_pt - 0.83 - $inv_w}]
-set inv_pb  [expr {$inv_py - 0.83}]
-set inv_nt  [expr {$inv_pb - 1.5}]
-set inv_ny  [expr {$inv_nt - 0.83 - $inv_w}]
-set inv_nb  [expr {$inv_ny - 0.83}]
-set jog_y   [expr {$inv_nb - 1.2}]
-for {set k 0} {$k < 5} {incr k} {
-    set x0 [expr {$k * $inv_dx}]
-    set x1 [expr {$x0 + $inv_dx}]
-    set p [mos MIP$k $unit_type [expr {$x0 + 0.425}] $inv_py $inv_w $inv_l 1]
-    set n [mos MIN$k sky130_fd_pr__nfet_01v8_lvt [expr {$x0 + 0.425}] $inv_ny $inv_w $inv_l 1]
-    foreach d [list $p $n] yd [list $inv_py $inv_ny] {
-        rect m1 $x0 $yd [expr {[strip $d 0] + 0.115}] [expr {$yd + $inv_w}]
-    }
-    set g [lindex [dict get $p g] 0]
-    gate_bar $p bottom
-    gate_bar $n top
-    gate_bar $n bottom
-    via1 $g [dict get $p gb]
-    via1 $g [dict get $n gt]
-    vwire m2 $g [dict get $p gb] [dict get $n gt]
-    set r [strip $p 1]
-    via1 $r [expr {$inv_py + 0.21}]
-    via1 $r [expr {$inv_ny + 0.21}]
-    vwire m2 $r [expr {$inv_py + 0.21}] [expr {$inv_ny + 0.21}]
-    via12 $g [dict get $n gb]
-    via2 $r [expr {$inv_ny + 0.21}]
-    if {$k < 4} {
-        set gate_bus $ngate($k)
-        set drain_bus $pgate($k)
-    } else {
-        set gate_bus $pgate(4)
-        set drain_bus $ngate(4)
-    }
-    set yg [expr {$jog_y - 2 * $k * 0.8}]
-    set yd [expr {$yg - 0.8}]
-    vwire m3 $g [dict get $n gb] $yg
-    vwire m3 $r [expr {$inv_ny + 0.21}] $yd
-    hwire m2 $yg $g $gate_bus
-    hwire m2 $yd $r $drain_bus
-    via2 $g $yg
-    via2 $gate_bus $yg
-    via2 $r $yd
-    via2 $drain_bus $yd
-    set trim_pin($k) $gate_bus
-    vwire m3 $drain_bus $last_y $yd
-}
-set inv_lines {}
-for {set k 0} {$k <= 5} {incr k} { lappend inv_lines [expr {$k * $inv_dx}] }
-tap_columns n $inv_lines $inv_pb $inv_pt
-rect nwell -0.265 $inv_pt [expr {[lindex $inv_lines end] + 0.265}] $trim_bot
-tap_columns p $inv_lines $inv_nb $inv_nt
-set trim_low [expr {$jog_y - 10 * 0.8 - 0.6}]
-for {set k 0} {$k < 5} {incr k} { vwire m3 $trim_pin($k) $last_y $trim_low }
-set vss_f_y [expr {$trim_low + 0.3}]
-vwire m3 $ngate(F) $last_y $vss_f_y
-via2 $ngate(F) $vss_f_y
+tie MLC1 0 ch2 ND
+tie MLC1 1 ch3 X1
+tie MLC2 0 ch3 X2
+tie MLC2 1 ch2 O1
+tie MLC1 g ch2 VCP
+tie MLC2 g ch2 VCP
+bar {ML1A ML2A ML2B ML1B} bottom
+tie ML1A g ch2 ND
 
 # ==== lean_stage2 =====================================================================
-# PMOS row (input pair MS1B, MS1A on O1 and the pull-up MS4), the NMOS mirror MS2, MS3
-# beside it, and the Miller capacitors above. Every MIM unit's bottom plate is on VOUT,
-# so the bottom plates are joined in metal3 and the top plates are reached in metal4.
-
-set in_type     sky130_fd_pr__pfet_01v8_lvt
-set in_w        1
-set in_l        20
-set up_w        24
-set up_l        4
-set up_nf       4
-set mir_type    sky130_fd_pr__nfet_01v8
-set mir_w       0.5
-set mir_l       0.5
-set out_w       6
-set out_nf      2
-set cc1_side    30
-set cc1_units   2
-set cc2_side    22
-set cc2_units   1
-set cap_pitch   1.6
+# NMOS beside the sinks, PMOS in the mirror's n-well: the pair MA1 MA2, the 4/1 row
+# (MDN copies around their diode MNB3, MT beside its diode MNB2), the floor MTM; the
+# clamp MCL and sense MPS, and the 2/2 row (MUP copies around MPA1, MPB beside MPA2).
 
 new_cell lean_stage2
+set n_lvt sky130_fd_pr__nfet_01v8_lvt
+set n_std sky130_fd_pr__nfet_01v8
+set p_lvt sky130_fd_pr__pfet_01v8_lvt
 
-set s2_lines [list 0.0]
-foreach {l nf} [list $in_l 1 $in_l 1 $up_l $up_nf] {
-    lappend s2_lines [expr {[lindex $s2_lines end] + [mos_width $l $nf] + 0.85}]
+set s2n_x0 [expr {$rsx2 + 2.0 + 0.425}]
+set x [row $s2n_x0 $sink_y $gap [list SN0 $n_lvt 8 1 MA1 $n_lvt 8 1 MA2 $n_lvt 8 1 SN1 $n_lvt 8 1]]
+set x [row [expr {$x + 1.0}] $sink_y $gap [list SN2 $n_std 4 1 MDN0 $n_std 4 1 MDN1 $n_std 4 1 \
+    MNB3 $n_std 4 1 MDN2 $n_std 4 1 MNB2 $n_std 4 1 MT $n_std 4 1 SN3 $n_std 4 1]]
+set x [row [expr {$x + 1.0}] $sink_y $gap [list MTM0 $n_std 1 4 MTM1 $n_std 1 4 MTM2 $n_std 1 4]]
+set s2n_names {SN0 MA1 MA2 SN1 SN2 MDN0 MDN1 MNB3 MDN2 MNB2 MT SN3 MTM0 MTM1 MTM2}
+lassign [ring_of $s2n_names] r2x1 r2y1 r2x2 r2y2
+ptap_ring $r2x1 $r2y1 $r2x2 $r2y2
+drop [lindex [dict get $dev(MTM1) g] 0] $r2y1 ch1 VSS
+
+foreach name {SN0 SN1 SN2 SN3} {
+    dummy_fill $name
+    tie $name 0 ch1 VSS
 }
-set s2_y 0.83
-set ms1b [mos MS1B $in_type [expr {[lindex $s2_lines 0] + 0.425}] $s2_y $in_w $in_l 1]
-set ms1a [mos MS1A $in_type [expr {[lindex $s2_lines 1] + 0.425}] $s2_y $in_w $in_l 1]
-set ms4  [mos MS4  $in_type [expr {[lindex $s2_lines 2] + 0.425}] $s2_y $up_w $up_l $up_nf]
-set s2_ptop [expr {$s2_y + double($up_w) / $up_nf + 0.83}]
-tap_columns n $s2_lines 0.0 $s2_ptop
-
-# MS2 is drawn mirrored (drain on its left strip) so that its source meets MS3's
-set n_x0 [expr {[lindex $s2_lines end] + 2.0}]
-set ms2 [mos MS2 $mir_type [expr {$n_x0 + 0.425}] $s2_y $mir_w $mir_l 1]
-set ms3 [mos MS3 $mir_type [expr {[dict get $ms2 x1] + $gap}] $s2_y $out_w $mir_l $out_nf]
-set n_lines [list $n_x0 [expr {[dict get $ms3 x1] + 0.425}]]
-set s2_ntop [expr {$s2_y + double($out_w) / $out_nf + 0.83}]
-tap_columns p $n_lines 0.0 $s2_ntop
-
-# NS, then N2 to the NMOS diode
-set yc [expr {$s2_y + $in_w / 2.0}]
-rect m1 [lindex $s2_lines 0] $s2_y [expr {[strip $ms1b 0] + 0.115}] [expr {$s2_y + $in_w}]
-foreach {a b} [list [strip $ms1b 1] [strip $ms1a 0]] {
-    via1 $a $yc
-    via1 $b $yc
-    hwire m2 $yc $a $b
+tie MA1 0 ch2 NA1
+tie MA1 1 ch1 NT
+tie MA1 g ch2 O1
+tie MA2 0 ch1 NT
+tie MA2 1 ch2 NA2
+tie MA2 g ch2 VBN
+foreach name {MDN0 MDN1 MDN2} {
+    tie $name 0 ch2 G
+    tie $name 1 ch1 VSS
 }
-set n2_x [strip $ms2 0]
-via1 [strip $ms1a 1] $yc
-hwire m2 $yc [strip $ms1a 1] $n2_x
-set n2_y [gate_bar $ms2 bottom [expr {$n2_x - 0.115}] [expr {[lindex [dict get $ms3 g] end] + [dict get $ms3 pad]}]]
-rect m1 [expr {$n2_x - 0.115}] $n2_y [expr {$n2_x + 0.115}] [expr {$s2_y + 0.2}]
-vwire m2 $n2_x $yc $n2_y
-via1 $n2_x $n2_y
-
-# VSS: MS2's source joined to MS3's outer strips
-set ys [expr {$s2_y + $mir_w / 2.0}]
-rect m1 [expr {[strip $ms2 1] - 0.115}] $s2_y [expr {[strip $ms3 0] + 0.115}] [expr {$s2_y + $mir_w}]
-rect m1 [expr {[strip $ms3 2] - 0.115}] $s2_y [lindex $n_lines end] [expr {$s2_y + 0.42}]
-via1 [strip $ms2 1] $ys
-via1 [strip $ms3 2] $ys
-hwire m2 $ys [strip $ms2 1] [strip $ms3 2]
-
-# G: MS3's middle strip and MS4's odd strips; VIN on MS4's even strips
-set g_y   [expr {$s2_ptop - 2.0}]
-set vin_y [expr {$s2_y + 2.5}]
-set g_x   [strip $ms3 1]
-via1 $g_x [expr {$s2_y + 1.5}]
-vwire m2 $g_x [expr {$s2_y + 1.5}] $g_y
-set k 0
-foreach x [dict get $ms4 s] {
-    if {$k % 2} { via1 $x $g_y } else { via1 $x $vin_y }
-    incr k
+tie MNB3 0 ch2 NB3
+tie MNB3 1 ch1 VSS
+bar {MDN0 MDN1 MNB3 MDN2} top
+tie MDN0 g ch2 NB3
+tie MNB2 0 ch2 NB2
+tie MNB2 1 ch1 VSS
+tie MT 0 ch1 NT
+tie MT 1 ch1 VSS
+bar {MNB2 MT} top
+tie MNB2 g ch2 NB2
+foreach name {MTM0 MTM1 MTM2} {
+    tie $name 0 ch1 NT
+    tie $name 1 ch1 VSS
 }
-hwire m2 $g_y [strip $ms4 1] $g_x
-hwire m2 $vin_y [strip $ms4 0] [lindex $s2_lines end]
-via1 [lindex $s2_lines end] $vin_y
+bar {MTM0 MTM1 MTM2} top
+tie MTM0 g ch2 VBN
 
-# O1 on the input gates, VBP on MS4's gates
-set o1_gate_y [dict get $ms1a gt]
-gate_bar $ms1b top
-gate_bar $ms1a top
-via1 [lindex [dict get $ms1b g] 0] $o1_gate_y
-via1 [lindex [dict get $ms1a g] 0] $o1_gate_y
-hwire m2 $o1_gate_y [lindex [dict get $ms1b g] 0] [lindex [dict get $ms1a g] 0]
-set vbp_gate_y [gate_bar $ms4 top]
-via1 [lindex [dict get $ms4 g] end] $vbp_gate_y
+# ---- PMOS, in the mirror's n-well ----------------------------------------------------------
+# MCL and MPS have gates too short for a drop beside their strips: their gates go down
+# to channel 2 and their strips meet channel 3.
+set x [row [expr {$mirr_x1 + 2.0}] $mirr_y $gap [list MCL $p_lvt 32 0.5 MPS $p_lvt 16 0.45]]
+set s2p_x1 [row [expr {$x + 1.8}] $mirr_y $gap [list SP0 $p_lvt 2 2 MUP0 $p_lvt 2 2 MUP1 $p_lvt 2 2 \
+    MPA1 $p_lvt 2 2 MUP2 $p_lvt 2 2 MPA2 $p_lvt 2 2 MPB $p_lvt 2 2 SP1 $p_lvt 2 2]]
+tie MCL 0 ch3 VIN
+tie MCL 1 ch3 NS1
+tie MCL g ch2 VBP
+tie MPS 0 ch3 NS1
+tie MPS 1 ch3 NB2
+tie MPS g ch2 G
+foreach {name drain} {MUP0 G MUP1 G MPA1 NA1 MUP2 G MPA2 NA2 MPB NB3} {
+    tie $name 0 ch2 $drain
+    tie $name 1 ch3 VIN
+}
+bar {MUP0 MUP1 MPA1 MUP2} bottom
+tie MUP0 g ch2 NA1
+bar {MPA2 MPB} bottom
+tie MPA2 g ch2 NA2
+foreach name {SP0 SP1} {
+    dummy_fill $name
+    tie $name 0 ch3 VIN
+}
 
-# ---- Miller capacitors ----------------------------------------------------------------
-set cap_y [expr {$s2_ptop + 4.0}]
+# the n-well of the mirror and stage 2's PMOS, drawn in lean_ota
+load lean_ota
+lassign [ring_of {MLC1 ML1A ML2A ML2B ML1B MLC2 MCL MPS SP0 MUP0 MUP1 MPA1 MUP2 MPA2 MPB SP1}] rmx1 rmy1 rmx2 rmy2
+nwell_ring $rmx1 $rmy1 $rmx2 $rmy2
+# a tap line between MLC2 and MCL keeps the tall devices within 15 um of a tap (LU.3)
+tap_line n [expr {$mirr_x1 + 1.0}] $rmy1 $rmy2
+drop $rmx1 [track ch3 VIN] ch3 VIN
+
+# ==== lean_trim =======================================================================
+# A column right of lean_ota, from the bottom: the PMOS array of the tail and the leg,
+# the bit inverters, the steering switches, the unit nets' collectors, the NMOS array
+# of the diode and the unit sinks. A lane of metal4 risers between lean_ota and this
+# column carries S, VBP, FN, FP, VSS and VIN.
+
+new_cell lean_trim
+set lane_x  [expr {max($ra2x2, $r2x2, $rmx2) + 1.5}]
+foreach net {S VBP FN FP VSS VIN} { set lane($net) [expr {$lane_x + 0.8 * [llength [array names lane]]}] }
+set tx0     [expr {$lane_x + 5.5}]
+
+# ---- Tail and leg ----------------------------------------------------------------------
+# Two rows of 8/10 devices, the tail MT0..MT3 and the leg MLEG0..MLEG3 placed common-
+# centroid, a dummy at each end. The upper row is shifted 0.65 um so that its drops into
+# the channel between the rows never meet the lower row's.
+set p_pitch 11.6
+set p0_y    2.0
+set pch_end [channel pch [expr {$p0_y + 9.0}] {S VBP VIN leg1 leg2 leg3 VTR}]
+set p1_y    [expr {$pch_end + 1.0}]
+foreach {r names} {0 {PD0 MT0 MLEG1 MLEG2 MT1 PD1} 1 {PD2 MLEG0 MT2 MT3 MLEG3 PD3}} {
+    set c 0
+    foreach name $names {
+        set x [expr {$tx0 + 0.425 + $c * $p_pitch + 0.65 * $r}]
+        row $x [expr {$r ? $p1_y : $p0_y}] 0 [list $name $p_lvt 8 10]
+        incr c
+    }
+}
+lassign [ring_of {PD0 PD3}] rpx1 rpy1 rpx2 rpy2
+set rpy1 [expr {$p0_y - 0.83}]
+nwell_ring $rpx1 $rpy1 $rpx2 $rpy2
+drop $rpx1 [track pch VIN] pch VIN
+foreach {name left right} {MT0 S VIN  MT1 S VIN  MT2 S VIN  MT3 S VIN  MLEG0 VIN leg1
+                           MLEG1 leg1 leg2  MLEG2 leg2 leg3  MLEG3 leg3 VTR} {
+    tie $name 0 pch $left
+    tie $name 1 pch $right
+}
+bar {MT0 MLEG1 MLEG2 MT1} top
+tie MT0 g pch VBP
+bar {MLEG0 MT2 MT3 MLEG3} bottom
+tie MLEG0 g pch VBP
+foreach name {PD0 PD1 PD2 PD3} {
+    dummy_fill $name
+    tie $name 0 pch VIN
+}
+
+# ---- Bit inverters and switches ----------------------------------------------------------
+# One slice a bit (and one for the fixed unit): the inverter at the bottom, MSP above it
+# and MSN above that. Two metal2 lanes at each slice's left carry MSN's gate (lane a)
+# and MSP's gate (lane b) down to the inverter; the lane of TRIMk goes on to the
+# port below. Bit 4 drives its switches the other way round.
+set slice_dx [expr {[mos_width 4 1] + 0.85}]
+set in_b     [expr {$rpy2 + 1.6}]
+set in_y     [expr {$in_b + 0.83}]
+set in_t     [expr {$in_y + 0.42 + 0.83}]
+set ip_b     [expr {$in_t + 1.5}]
+set ip_y     [expr {$ip_b + 0.83}]
+set ip_t     [expr {$ip_y + 0.42 + 0.83}]
+set sp_y     [expr {$ip_t + 2.2}]
+set sn_y     [expr {$sp_y + 2.4}]
+channel swp [expr {$sp_y - 0.6}] {FP}
+channel swn [expr {$sp_y + 1.4}] {FN}
+set sw_top   [expr {$sn_y + 0.42 + 0.83}]
+set slices   {0 1 2 3 4 F}
+set lines    {}
+for {set k 0} {$k <= [llength $slices]} {incr k} { lappend lines [expr {$tx0 + $k * $slice_dx}] }
+tap_columns p $lines $in_b $in_t
+tap_columns n $lines $ip_b $ip_t
+ptap_ring $tx0 [expr {$sp_y - 0.83}] [lindex $lines end] $sw_top
+channel inv [expr {$in_b + 0.5}] {VSS}
+channel inw [expr {$ip_t - 0.2}] {VIN}
+channel sws [expr {$sn_y + 0.1}] {VSS}
+drop $tx0 [track inv VSS] inv VSS
+drop $tx0 [track inw VIN] inw VIN
+drop $tx0 [track sws VSS] sws VSS
+
+set n_sw sky130_fd_pr__nfet_01v8
+foreach b $slices s {0 1 2 3 4 5} {
+    set xs [expr {$tx0 + $s * $slice_dx}]
+    set lane_a [expr {$xs + 0.5}]
+    set lane_b [expr {$xs + 1.2}]
+    set xd [expr {$xs + 1.9}]
+    if {$b eq "F"} {
+        row $xd $sp_y 0 [list MSF $n_sw 0.42 1]
+        set sp $dev(MSF)
+    } else {
+        row $xd $sn_y 0 [list MSN$b $n_sw 0.42 1]
+        row $xd $sp_y 0 [list MSP$b $n_sw 0.42 1]
+        set sn $dev(MSN$b)
+        set sp $dev(MSP$b)
+        gate_bar $sn top [expr {$lane_a - 0.13}]
+        via1 $lane_a [dict get $sn gt]
+        tie MSN$b 0 swn FN
+        via1 [strip $sn 1] [expr {$sn_y + 0.21}]
+        vwire m2 [strip $sn 1] [expr {$sn_y + 0.21}] [expr {$sp_y + 0.21}]
+        stack [strip $sn 1] [expr {$sn_y + 0.21}] m2
+        set unit_x($b) [strip $sn 1]
+    }
+    gate_bar $sp top [expr {$lane_b - 0.13}]
+    via1 $lane_b [dict get $sp gt]
+    tie MS[expr {$b eq "F" ? "F" : "P$b"}] 0 swp FP
+    via1 [strip $sp 1] [expr {$sp_y + 0.21}]
+    if {$b eq "F"} {
+        stack [strip $sp 1] [expr {$sp_y + 0.21}]
+        set unit_x(F) [strip $sp 1]
+        vwire m2 $lane_b [dict get $sp gt] $ip_t
+        via1 $lane_b $ip_t
+        continue
+    }
+
+    # inverter: gates joined in metal2, drains joined in metal2
+    row [expr {$xs + 0.425}] $in_y 0 [list MIN$b $n_lvt 0.42 4]
+    row [expr {$xs + 0.425}] $ip_y 0 [list MIP$b $p_lvt 0.42 4]
+    set n $dev(MIN$b)
+    set p $dev(MIP$b)
+    foreach d [list $n $p] yd [list $in_y $ip_y] {
+        rect m1 $xs $yd [expr {[strip $d 0] + 0.115}] [expr {$yd + 0.42}]
+    }
+    set g [lindex [dict get $p g] 0]
+    gate_bar $n top
+    gate_bar $p bottom
+    via1 $g [dict get $n gt]
+    via1 $g [dict get $p gb]
+    vwire m2 $g [dict get $n gt] [dict get $p gb]
+    set r [strip $p 1]
+    via1 $r [expr {$in_y + 0.21}]
+    via1 $r [expr {$ip_y + 0.21}]
+    vwire m2 $r [expr {$in_y + 0.21}] [expr {$ip_y + 0.21}]
+
+    # lanes: TRIMk from the port to the inverter's input, TBk from its output
+    lassign [expr {$b eq "4" ? [list $lane_b $lane_a] : [list $lane_a $lane_b]}] in_lane out_lane
+    set in_jog  [expr {$in_t + 0.4}]
+    set out_jog [expr {$in_t + 1.1}]
+    vwire m2 $in_lane [dict get [expr {$b eq "4" ? $sp : $sn}] gt] [expr {$in_b - 0.6}]
+    vwire m2 $out_lane [dict get [expr {$b eq "4" ? $sn : $sp}] gt] $out_jog
+    foreach {x1 x2 y} [list $in_lane $g $in_jog  $out_lane $r $out_jog] {
+        via2 $x1 $y
+        via2 $x2 $y
+        hwire m3 $y $x1 $x2
+    }
+    set trim_x($b) $in_lane
+}
+
+# ---- Unit array ---------------------------------------------------------------------------
+# The diode's 19 units and the 32 unit sinks, nfet_01v8 2/10, in 4 columns of 13 rows
+# inside a ring of dummies. Half of the slots are dealt to the nets by weight (smooth
+# weighted round robin over a serpentine), the other half mirror them through the
+# array's centre, so every bit of weight 2 or more has its centroid there; bit 0 and
+# the fixed unit take the two slots beside the centre, and one slot is a spare dummy.
+set u_type   sky130_fd_pr__nfet_01v8
+set col_dx   [expr {[mos_width 10 1] + 0.85}]
+set row_dy   3.6
+set coll_y   [expr {$sw_top + 1.0}]
+set coll_nets {U0 U1 U2 U4 U3 UF VTR}
+foreach net $coll_nets { set coll($net) [expr {$coll_y + 0.8 * [lsearch $coll_nets $net]}] }
+set arr_b    [expr {$coll(VTR) + 1.2}]
+set arr_t    [expr {$arr_b + 0.83 + 14 * $row_dy + 2.0 + 0.83}]
+set bus_off  [dict create U4 1.3 U3 2.1 U2 2.9 U1 3.7 U0 4.5 VTR 5.29 UF 6.1 D 5.29]
+
+set half {}
+for {set r 0} {$r < 6} {incr r} {
+    foreach c [expr {$r % 2 ? {3 2 1 0} : {0 1 2 3}}] { lappend half [list $c $r] }
+}
+set weights {D 9 U4 8 U3 4 U2 2 U1 1}
+foreach {net w} $weights { set credit($net) 0 }
+foreach slot $half {
+    set best ""
+    foreach {net w} $weights {
+        set credit($net) [expr {$credit($net) + $w}]
+        if {$best eq "" || $credit($net) > $credit($best)} { set best $net }
+    }
+    set credit($best) [expr {$credit($best) - 24}]
+    lassign $slot c r
+    set slot_net($c,$r) $best
+    set slot_net([expr {3 - $c}],[expr {12 - $r}]) $best
+}
+foreach {c net} {0 D 1 U0 2 UF 3 X} { set slot_net($c,6) $net }
+
+tap_columns p [lmap c {0 1 2 3 4 5 6} { expr {$tx0 + $c * $col_dx} }] $arr_b $arr_t
+channel arr [expr {$arr_b + 2.0}] {VSS}
+drop $tx0 [track arr VSS] arr VSS
+for {set c 0} {$c < 6} {incr c} {
+    set line_l [expr {$tx0 + $c * $col_dx}]
+    set line_r [expr {$line_l + $col_dx}]
+    set x [expr {$line_l + 0.425}]
+    for {set r 0} {$r < 15} {incr r} {
+        set y [expr {$arr_b + 0.83 + $r * $row_dy}]
+        set net X
+        if {$c > 0 && $c < 5 && $r > 0 && $r < 14} { set net $slot_net([expr {$c - 1}],[expr {$r - 1}]) }
+        set name [expr {$net eq "X" ? "UD${c}_$r" : "MU${c}_$r"}]
+        row $x $y 0 [list $name $u_type 2 10]
+        set d $dev($name)
+        rect m1 [expr {[strip $d 1] - 0.115}] $y $line_r [expr {$y + 0.42}]
+        if {$net eq "X"} {
+            dummy_fill $name
+            rect m1 $line_l $y [expr {[strip $d 0] + 0.115}] [expr {$y + 0.42}]
+            continue
+        }
+        set bx [expr {$x + [dict get $bus_off $net]}]
+        via1 [strip $d 0] [expr {$y + 1.0}]
+        hwire m2 [expr {$y + 1.0}] [strip $d 0] $bx
+        via2 $bx [expr {$y + 1.0}]
+        set gx [expr {$x + 5.29}]
+        via1 $gx [dict get $d gt]
+        via2 $gx [dict get $d gt]
+        set bus [expr {$net eq "D" ? "VTR" : $net}]
+        set bus_top($c,$bus) [max [expr {$y + 1.0}] [expr {[info exists bus_top($c,$bus)] ? $bus_top($c,$bus) : 0}]]
+        set bus_top($c,VTR) [max [dict get $d gt] [expr {[info exists bus_top($c,VTR)] ? $bus_top($c,VTR) : 0}]]
+    }
+}
+
+# column buses down to the collectors, the collectors out to the switches
+foreach key [array names bus_top] {
+    lassign [split $key ,] c net
+    set bx [expr {$tx0 + $c * $col_dx + 0.425 + [dict get $bus_off $net]}]
+    vwire m3 $bx $coll($net) $bus_top($key) 0.4
+    via2 $bx $coll($net)
+    lappend coll_x($net) $bx
+}
+foreach b {0 1 2 3 4 F} {
+    vwire m3 $unit_x($b) [expr {($b eq "F" ? $sp_y : $sn_y) + 0.21}] $coll(U$b)
+    via2 $unit_x($b) $coll(U$b)
+    lappend coll_x(U$b) $unit_x($b)
+}
+set vtr_x [expr {[lindex $lines end] + 1.0}]
+lappend coll_x(VTR) $vtr_x
+stack $vtr_x $coll(VTR) m2
+foreach net $coll_nets {
+    set xs [lsort -real $coll_x($net)]
+    hwire m2 $coll($net) [lindex $xs 0] [lindex $xs end]
+    # metal3 ends of one net closer than their spacing are merged
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+        if {$x2 - $x1 < 0.8} { hwire m3 $coll($net) $x1 $x2 0.4 }
+    }
+}
+
+# ---- Miller capacitors ----------------------------------------------------------------------
+# Cc1 is three 30 x 30 units and Cc2 one 16 x 16 unit, in a row over the mirror. Every
+# bottom plate is on VOUT, joined in metal3 along the row; the top plates are reached
+# in metal4 from O1's and G's risers.
+load lean_stage2
+set cap_y     [expr {$rmy2 + 3.5}]
+set cap_pitch 1.6
 set x 0.0
 set cap_units {}
-foreach {name side units} [list CC1 $cc1_side $cc1_units CC2 $cc2_side $cc2_units] {
+foreach {name side units} {CC1 30 3 CC2 16 1} {
     for {set i 0} {$i < $units} {incr i} {
         at $x $cap_y $x $cap_y
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_$i -spice w $side l $side nx 1 ny 1
-        lappend cap_units [list $name $x $side]
+        lappend cap_units [list $name [expr {$x + $side / 2.0}]]
         set x [expr {$x + $side + 1.86 + $cap_pitch}]
     }
 }
-# bottom plates joined
 rect m3 0 $cap_y [expr {$x - $cap_pitch}] [expr {$cap_y + 1.0}]
 
 # ==== lean_ea =========================================================================
-# lean_trim under the pair, lean_stage2 above the mirror. S, FP and FN cross from the
-# array into the pair on metal3, after metal2 jogs in the channel between them; VIN
-# runs on a metal3 trunk at the left edge and VSS at the right.
-
-set trim_dx    -8.0
-set channel    4.0
-set trim_dy    [expr {$ra1y1 - 0.265 - 1.27 - $channel - $trim_top - 0.265}]
-set s2_dx      $ota_x0
-set s2_dy      [expr {$rmy2 + 4.0}]
-set vin_x      -14.0
-set vss_x      100.0
-set port_left  -18.0
 
 new_cell lean_ea
-foreach {name dx dy} [list lean_ota 0 0  lean_trim $trim_dx $trim_dy  lean_stage2 $s2_dx $s2_dy] {
-    at $dx $dy $dx $dy
+foreach name {lean_ota lean_stage2 lean_trim} {
+    box values 0 0 0 0
     getcell $name child 0 0
 }
-proc tx {x} { global trim_dx; expr {$x + $trim_dx} }
-proc ty {y} { global trim_dy; expr {$y + $trim_dy} }
-proc sx {x} { global s2_dx; expr {$x + $s2_dx} }
-proc sy {y} { global s2_dy; expr {$y + $s2_dy} }
-set bottom [ty $trim_low]
-set top    [sy [expr {$cap_y + $cc1_side + 1.0}]]
 
-# ---- S, FP, FN between the array and the pair ------------------------------------------
-set chan_top [expr {$ra1y1 - 0.265 - 1.27}]
-set fp_jog   [expr {$chan_top - 2.8}]
-set fn_jog   [expr {$chan_top - 1.6}]
-vwire m3 [tx $tail_s_x] [ty $last_y] $s_y 0.4
-via2 [tx $tail_s_x] $s_y
-vwire m3 [tx $trim_fp_x] [ty $last_y] $fp_jog 0.4
-vwire m3 [tx $trim_fn_x] [ty $last_y] $fn_jog 0.4
-hwire m2 $fp_jog [tx $trim_fp_x] $fp_x
-hwire m2 $fn_jog [tx $trim_fn_x] $fn_x
-foreach {x y0 y1} [list [tx $trim_fp_x] $fp_jog $fp_jog  $fp_x $fp_jog $fp_y  [tx $trim_fn_x] $fn_jog $fn_jog  $fn_x $fn_jog $fn_y] {
-    via2 $x $y0
-    vwire m3 $x $y0 $y1 0.4
+# ---- Risers -----------------------------------------------------------------------------------
+# S leaves the pair on its metal2 bus; the lane joins lean_ota's channels to the column's.
+hwire m2 $s_y [lindex $s_xs end] $lane(S)
+stack $lane(S) $s_y m2
+riser S   $lane(S)   $s_y pch
+riser VBP $lane(VBP) pch ch2
+riser FN  $lane(FN)  ch1 swn
+riser FP  $lane(FP)  ch1 swp
+riser VSS $lane(VSS) ch1 inv sws arr
+riser VIN $lane(VIN) pch inw ch3
+riser VSS $vss_left  $gate_y ch1
+riser VTR $vtr_x     $coll(VTR) pch
+riser NB2 [expr {[dict get $dev(MPS) x1] + 0.8}] ch2 ch3
+
+# O1 and G rise to the capacitors' top plates
+set plate_y [expr {$cap_y - 1.5}]
+set o1_x    [expr {[dict get $dev(MLC2) x1] + 0.6}]
+set g_x     [lindex [dict get $dev(MUP0) g] 0]
+foreach {net x} [list O1 $o1_x G $g_x] {
+    riser $net $x ch2
+    vwire m4 $x [track ch2 $net] $plate_y 0.4
 }
-
-# ---- O1, G and the capacitors ----------------------------------------------------------
-set o1_riser 40.5
-set plate_y  [sy [expr {$s2_ptop + 2.0}]]
-vwire m3 $o1_riser $o1_y $plate_y 0.4
-via2 $o1_riser $o1_y
-via2 $o1_riser [sy $o1_gate_y]
-hwire m2 [sy $o1_gate_y] [sx [lindex [dict get $ms1a g] 0]] $o1_riser
-via3 $o1_riser $plate_y
-set g_top [sy [expr {$s2_ptop + 2.0}]]
-vwire m2 [sx $g_x] [sy $g_y] $g_top
-via2 [sx $g_x] $g_top
-via3 [sx $g_x] $g_top
-rect m3 [expr {[sx $g_x] - 0.3}] [expr {$g_top - 0.3}] [expr {[sx $g_x] + 0.3}] [expr {$g_top + 0.3}]
 foreach unit $cap_units {
-    lassign $unit name x side
-    set xp [sx [expr {$x + $side / 2.0}]]
-    set yp [sy [expr {$cap_y + 1.0}]]
-    if {$name eq "CC1"} {
-        hwire m4 $plate_y $o1_riser $xp 0.6
-    } else {
-        hwire m4 $plate_y [sx $g_x] $xp 0.6
-    }
-    vwire m4 $xp $plate_y $yp 0.6
+    lassign $unit name xp
+    hwire m4 $plate_y [expr {$name eq "CC1" ? $o1_x : $g_x}] $xp 0.6
+    vwire m4 $xp $plate_y [expr {$cap_y + 1.0}] 0.6
 }
 
-# ---- VBP, from the tail's gates to MS4's -------------------------------------------------
-set vbp_riser [tx $vbp_x]
-vwire m3 $vbp_riser [ty $last_y] [sy $vbp_gate_y] 0.4
-hwire m2 [sy $vbp_gate_y] [sx [lindex [dict get $ms4 g] end]] $vbp_riser
-via2 $vbp_riser [sy $vbp_gate_y]
-
-# ---- Supplies ------------------------------------------------------------------------------
-vwire m3 $vin_x $bottom $top 1.0
-vwire m3 $vss_x $bottom $top 1.0
-proc to_trunk {x y trunk} { via1 $x $y; hwire m2 $y $x $trunk; via2 $trunk $y }
-# VIN: array, inverters (joined to the array's left tap line), mirror, stage 2
-to_trunk [tx 0.0] [ty [expr {$first_y + 0.21}]] $vin_x
-vwire m1 [tx 0.0] [ty $inv_pt] [ty $trim_bot] 0.23
-to_trunk $rmx1 [expr {($rmy1 + $rmy2) / 2.0}] $vin_x
-to_trunk [sx 0.0] [sy 3.0] $vin_x
-# VSS: sinks, cascodes, pair gates, stage 2 NMOS, inverters, the fixed unit's switch
-to_trunk $rsx2 [expr {($rsy1 + $rsy2) / 2.0}] $vss_x
-to_trunk $rc2x2 [expr {$casc_y + 2.0}] $vss_x
-via1 $rc1x2 [expr {$casc_y + 2.0}]
-via1 $rc2x1 [expr {$casc_y + 2.0}]
-hwire m2 [expr {$casc_y + 2.0}] $rc1x2 $rc2x1
-hwire m2 $gate_y $vss_gate_x2 $vss_x
-via2 $vss_x $gate_y
-to_trunk [sx [lindex $n_lines end]] [sy 2.0] $vss_x
-to_trunk [tx [lindex $inv_lines end]] [ty $inv_nb] $vss_x
-hwire m2 [ty $vss_f_y] [tx $ngate(F)] $vss_x
-via2 $vss_x [ty $vss_f_y]
-
-# ---- Inputs and biases ------------------------------------------------------------------
-# INP and INN are labelled just above their wells, to keep the inputs short; the
-# biases run out to the left edge.
-set inp_y [expr {$ra1y2 + 1.6}]
-set inn_y $inp_y
-set inp_x [expr {$ra1x2 - 2.0}]
-set inn_x [expr {($rbx1 + $rbx2) / 2.0}]
-foreach x [list $inp_x $inn_x] {
-    via1 $x $ra1y2
-    vwire m2 $x $ra1y2 $inp_y
-    via2 $x $inp_y
-    rect m3 [expr {$x - 0.3}] [expr {$inp_y - 0.3}] [expr {$x + 0.3}] [expr {$inp_y + 0.3}]
-}
-set vbn_x [expr {[strip $sA0 0] + 0.4}]
-via1 $vbn_x $vbn_y
-hwire m2 $vbn_y $vbn_x $port_left
-hwire m2 $vcn_y [expr {$ota_x0 - 6.0}] $port_left
-foreach x [list $vtr_x $vcp_x] { vwire m3 [tx $x] [ty $first_y] $bottom 0.4 }
-
-# ---- Ports --------------------------------------------------------------------------------
+# ---- Ports ------------------------------------------------------------------------------------
+# The biases are labelled at the left ends of their channel 2 tracks, INP and INN on
+# their wells' rings, TRIMk at the foot of its lane.
+set port_left -1.0
+foreach net {VBP VCP VBN VCN} { reach ch2 $net $port_left }
 set port_count 0
-pin VIN   m3 $vin_x $bottom
-pin VSS   m3 $vss_x $bottom
-pin INP   m3 $inp_x $inp_y
-pin INN   m3 $inn_x $inn_y
-pin VBP   m3 $vbp_riser [expr {$chan_top - 0.5}]
-pin VCP   m3 [tx $vcp_x] $bottom
-pin VBN   m2 $port_left $vbn_y
-pin VCN   m2 $port_left $vcn_y
-pin VTR   m3 [tx $vtr_x] $bottom
-foreach k {4 3 2 1 0} { pin TRIM$k m3 [tx $trim_pin($k)] [ty $trim_low] }
-pin G     m4 [sx $g_x] $g_top
-pin VOUT  m3 [sx 1.0] [sy [expr {$cap_y + 0.5}]]
+pin VIN   m4 $lane(VIN) [track pch VIN]
+pin VSS   m4 $vss_left $gate_y
+pin INP   m1 $ra1x1 [expr {($pair_y + $pair_top) / 2.0}]
+pin INN   m1 $rbx1 [expr {($pair_y + $pair_top) / 2.0}]
+foreach net {VBP VCP VBN VCN} { pin $net m3 $port_left [track ch2 $net] }
+foreach k {4 3 2 1 0} { pin TRIM$k m2 $trim_x($k) [expr {$in_b - 0.6}] }
+pin G     m4 $g_x $plate_y
+pin VOUT  m3 1.0 [expr {$cap_y + 0.5}]
 
+draw_tracks
 select top cell
 gds write build/layout/lean_ea.gds
 puts [format "lean_ea: %.2f um x %.2f um" [expr {[box width] / 200.0}] [expr {[box height] / 200.0}]]
