@@ -161,7 +161,7 @@ proc tap_line {kind x y1 y2} {
 
 # ring centre lines around devices whose diffusion spans x0..x1, y0..y1
 proc ring_around {x0 y0 x1 y1} { list [expr {$x0 - 0.425}] [expr {$y0 - 0.83}] [expr {$x1 + 0.425}] [expr {$y1 + 0.83}] }
-proc ring_of {names {top ""}} {
+proc ring_of {names} {
     global dev
     set x0 [dict get $dev([lindex $names 0]) x0]
     set x1 [dict get $dev([lindex $names end]) x1]
@@ -175,7 +175,6 @@ proc ring_of {names {top ""}} {
 # its track through a via1 and a metal2 drop; tracks of one net in two channels are
 # joined by a metal4 riser. Tracks are painted last, from their leftmost to their
 # rightmost connection.
-set drops {}
 proc channel {name y nets} {
     global track
     foreach net $nets {
@@ -187,6 +186,9 @@ proc channel {name y nets} {
 proc track {ch net} { global track; return $track($ch,$net) }
 proc reach {ch net x} { global reach; lappend reach($ch,$net) $x }
 
+# Drops into one channel from the rows above and below can meet at one x and merge,
+# which DRC does not see: the script stops on two nets' drops closer than 0.5 um.
+set drops {}
 proc drop {x y ch net} {
     global drops
     set yt [track $ch $net]
@@ -195,7 +197,7 @@ proc drop {x y ch net} {
     foreach other $drops {
         lassign $other ox olo ohi onet
         if {$onet ne $net && abs($ox - $x) < 0.5 && $olo < $hi + 0.5 && $lo < $ohi + 0.5} {
-            puts "CLASH $net at $x $lo..$hi with $onet at $ox $olo..$ohi"
+            error "drop of $net at x $x meets $onet at x $ox"
         }
     }
     lappend drops [list $x $lo $hi $net]
