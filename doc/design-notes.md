@@ -279,3 +279,42 @@ Each block's share of the quiescent current was measured once, from the iq bench
 | Total | 127.3 nA | row iq 150 nA, target 140 nA |
 
 The shares add to the total. The leak sink costs 18.6 nA at tt because its replica sits at a larger VSD than MP does there; a smaller sink ratio would give back part of the windup at 70 C.
+
+## 8 Layout of lean_ea
+
+The notes of this section come from the two drawings of lean_ea (`layout/lean_ea.tcl`, run by `make layout`): the first drawing of the first-cut leaves, and the redrawing for the repaired leaves that is committed now. Each was judged by `signoff run signoff/lean_ea.toml` (DRC, LVS, the one-well fault and the trim step row on the extracted core).
+
+### 8.1 Abutted tap rings broke licon.2 at their corners
+
+Two tap rings drawn side by side put their contacts closer than licon.2 allows where their corners met. Fix: a ring split into columns by inner tap lines whose contacts stop short of the ring (`tap_columns`).
+
+### 8.2 A gate bar across a tap line shorted the gates to the substrate
+
+A metal1 bar joining gate pads ran over a tap line's metal1; DRC passes it, and LVS found the gates on the body net. Fix: the bar no longer crosses a tap line; LVS has matched since.
+
+### 8.3 Two nets' drops met in metal2
+
+In the redrawing, metal2 drops from the row above and the row below a channel landed at one x and merged two nets; DRC does not see a merge, and LVS reported the short. Fix: the mirror row is offset 0.7 um from the sinks, the tail's upper row 0.65 um from its lower one, and the script stops when two nets' drops into one channel are closer than 0.5 um.
+
+### 8.4 Tall PMOS devices over 15 um from a tap (LU.3)
+
+The 32 um clamp MCL and the mirror's cascodes lay more than 15 um from the nearest n-well tap. Fix: a tap line between MLC2 and MCL.
+
+### 8.5 Minimum-area and via faults
+
+The first drawing's via stacks to metal3 broke met3.6's minimum area, and a via1 on a 0.5 um NMOS strip broke met1.2. Fix: every stack to metal3 carries a 0.6 by 0.6 um metal3 patch, and a drop's via1 sits at the strip's middle where the strip is shorter than 0.6 um.
+
+### 8.6 Extracted figures against the schematic
+
+The run `signoff run signoff/lean.toml` reads every row on the extracted core (capacitance only) since the redrawing; the schematic figures come from `signoff sim signoff/lean.toml --schematic --corner tt,ss_cold,ff_hot` on the same commit. The table gives the rows that moved most, worst corner each.
+
+| Row | Schematic | Extracted | Limit |
+|---|---|---|---|
+| undershoot | 25.4 mV | 27.9 mV | 80 mV |
+| overshoot | 33.8 mV | 34.5 mV | 80 mV |
+| undershoot_noload | 180 mV | 199 mV | 80 mV, missed |
+| line_step | 6.9 mV | 6.7 mV | 100 mV |
+| pm | 71.6 deg | 69.6 deg | 45 deg |
+| gm_loop | 15.8 dB | 16.1 dB | 6 dB |
+
+The undershoot from no load grows by 18.6 mV at ss_cold: wiring capacitance on stage 2's boost nodes slows G further when the tail is a few nA (4.9).
