@@ -132,12 +132,15 @@ Three reviewers read the first plan, each hunting one kind of fault.
      - Quiescent current at 70 C is leakage: 3.3 uA at ff, 11 uA at fs 0.8 V.
      - No row
      - No row bounds it; the crossing record and the datasheet give it.
-     - ``make crossings`` (doc/crossings.md).
+     - ``make crossings``: 4.9 uA at ff 70 C 1.0 V, 12.5 uA at fs 70 C 0.8 V, 127 nA at tt
+       (design notes 9.1).
    * - R5
      - Crossings close to rows (line regulation 4.5 mV at sf 0 C, 0.8 V).
      - Costs margin
-     - Every crossing run once outside CI.
-     - ``make crossings`` (doc/crossings.md).
+     - Every crossing run once outside CI; misses listed in the pending list.
+     - ``make crossings``: line regulation 0.11 mV at worst (ss_cold). Missed: o1_window
+       -41.8 mV and mirror_window -11.7 mV at fs 70 C 0.8 V, mp_drive 131 uA at sf 0 C
+       0.8 V, undershoot from no load 206 mV (design notes 9.2 to 9.4).
    * - R6
      - The project's own runner and table parser repeated the sign-off; two document
        folders.

@@ -318,3 +318,32 @@ The run `signoff run signoff/lean.toml` reads every row on the extracted core (c
 | gm_loop | 15.8 dB | 16.1 dB | 6 dB |
 
 The undershoot from no load grows by 18.6 mV at ss_cold: wiring capacitance on stage 2's boost nodes slows G further when the tail is a few nA (4.9).
+
+## 9 Corner crossings
+
+`make crossings` runs the op, iref_op, pass, iq, reg, line, load, step, stb and linestep benches at the sign-off's three corners and at the crossings the ranges allow (ss and ff at both supplies and both temperatures, sf and fs at 0.8 V and both temperatures, tt at 0 C and 70 C, the passives low at ss_cold and high at ff_hot), and records its table in `doc/crossings.md` with the commit it ran on. lean_ea runs extracted, lean_iref and lean_pass from their schematics. Of the rows these benches judge, all hold at every crossing but those below, each listed in `signoff/pending`; startup, offset and trim are not run at the crossings.
+
+### 9.1 Quiescent current when hot
+
+The iq row holds at tt and 27 C alone; the iq bench runs at every crossing. The table gives the current from VIN with no load, read from each crossing's iq run of `make crossings`.
+
+| Crossing | iq | Crossing | iq |
+|---|---|---|---|
+| tt 27 C 0.9 V | 127 nA | tt 0 C / 70 C | 86 nA / 702 nA |
+| ss 0 C 0.8 / 1.0 V | 68 / 73 nA | ss 70 C 0.8 / 1.0 V | 153 / 161 nA |
+| ff 0 C 0.8 / 1.0 V | 155 / 166 nA | ff 70 C 0.8 / 1.0 V | 4.42 / 4.94 uA |
+| sf 0 C / 70 C, 0.8 V | 74 / 117 nA | fs 0 C / 70 C, 0.8 V | 397 nA / 12.5 uA |
+
+Above 200 nA the current is MP's leak at VSG = 0 (lvt 400/0.45), which the leak sink and IMIN return to VSS; it is largest at fs, where the kit's lvt PMOS leaks more than at ff. VOUT stays within the regulate row there (0.97 mV at fs 70 C, 0.8 V).
+
+### 9.2 Cascode windows at 0.8 V and 70 C
+
+The rows o1_window and mirror_window ask each device of lean_ota's output stack for 4 U_T + 30 mV (148 mV at 70 C). At 0.8 V the stack from VIN to FN is ML2, MLC2, O1, MC1: four such margins take 592 mV of the 800. o1_window reads -41.8 mV at fs 70 C (MLC2's VSD 106 mV: O1 stands about 55 mV above its rest at ff and ss 70 C, because MP's 12 uA leak holds G 61 mV under VIN and stage 2's pull-up needs that drive), -31 mV at sf 70 C (MC1's VDS 117 mV) and -3.2 mV at fs 0 C; mirror_window reads -11.7 mV at fs 70 C (ML1's VSD 137 mV). Moving VCP or O1's rest trades one side for the other: at sf 70 C, X2 - FN is 291 mV against 296 needed for both. Each device still has more than 3.5 U_T, and reg, line and load hold at these crossings. Not fixed; listed.
+
+### 9.3 MP drive at sf 0 C, 0.8 V
+
+MP carries 131 uA with its gate at 0.15 V at sf 0 C, 0.8 V (row mp_drive, 250 uA), against 261 uA at ss_cold: the kit's lvt PMOS is weakest at sf. The regulator still delivers 200 uA there (load_reg 0.04 mV), with G below 0.15 V. Doubling MP would double the leak sink's standing current (about 146 nA of iq at tt by the shares of 7.1) and G's capacitance. Not fixed; listed.
+
+### 9.4 Undershoot from no load at the low passives
+
+The undershoot from no load reads 206 mV at ss_cold with the passives low, the worst crossing of the row that is already open (4.9).
