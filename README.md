@@ -4,87 +4,133 @@ LEAN is an output-capacitor-less low-dropout regulator, a hard block for SKY130 
 readout domain of an energy-harvested sensor chip: VIN 0.8 to 1.0 V, VOUT = VREF (0.4 to
 0.7 V), 0 to 200 uA into 50 pF, 0 to 70 C, at most 150 nA of quiescent current. Its error
 amplifier's input is a bulk-driven pfet_01v8 pair (each device in its own n-well), so the
-input range reaches the upper rail and the loop runs at unity feedback with no divider,
-as in "0.6-V-VIN 7.0-nA-IQ 0.75-mA-IL CMOS Capacitor-Less LDO for Low-Voltage
-Micro-Energy-Harvested Supplies" (IEEE TCAS-I, 2022), section III. This is the first cut:
-every block is transistors, simulated from its schematic; nothing is drawn yet.
+input range reaches the upper rail and the loop runs at unity feedback with no divider, as in
+"0.6-V-VIN 7.0-nA-IQ 0.75-mA-IL CMOS Capacitor-Less LDO for Low-Voltage
+Micro-Energy-Harvested Supplies" (IEEE TCAS-I, 2022), section III. Every block is
+transistors; the core lean_ea is drawn in Magic, and every row of the sign-off runs on its
+extracted layout (capacitance only), with lean_iref and lean_pass from their schematics.
+
+## 1 Blocks
+
+The regulator is three blocks under `spice/lean_ldo.spice`; lean_ea holds three leaves.
 
 ```
- VIN ──┬──────────────────┬───────────────────────────────────┬──────────────┐
-   lean_iref          lean_ea (the core to be drawn)        lean_pass        │
-   self-cascode       lean_ota: bulk-driven M1B/M2B ─ FP/FN  MP lvt 400/0.45 │
-   subthreshold         folded NMOS cascode, lvt mirror ─ O1   gate G        │
-   reference,         lean_trim: 32 units, 5-bit code ─ FP/FN  │             │
-   start-up        ─► lean_stage2: exponential pull-down ─ G ──┘ VOUT ───────┤
-   VBP VCP VBN          Cc1 O1-VOUT, Cc2 G-VOUT (MIM)         MDIS (gate VREF)
-   VCN VTR                                                    IMIN (VBN)     │
-           VREF ─► M1B's well      VSNS (tied to VOUT at the load) ─► M2B's well
- VSS ────────────────────────────────────────────────────────────────────────┘
+ VIN ──┬───────────────────┬─────────────────────────────────────┬───────────────┐
+   lean_iref           lean_ea (drawn, layout/lean_ea.tcl)      lean_pass        │
+   self-cascode        lean_ota: bulk-driven M1B/M2B, folded    MP lvt 400/0.45  │
+   subthreshold          NMOS cascode, cascoded lvt mirror       gate G          │
+   reference and         on VCP ─ FP/FN ─ O1                       │             │
+   start-up            lean_trim: 32 units mirrored from the       │             │
+   VBP VCP VBN VCN       tail, 5-bit code ─ FP/FN                  │             │
+                       lean_stage2: NMOS pair O1 against VBN,      │      VOUT ──┤
+                         tail from MP's sense, push-pull ─ G ──────┘  MDIS (VREF)
+                       Cc1 5.4 pF O1-VOUT, Cc2 0.5 pF G-VOUT          IMIN (VBN)
+                                                                      leak sink
+           VREF ─► M1B's well     VSNS (tied to VOUT at the load) ─► M2B's well  │
+ VSS ────────────────────────────────────────────────────────────────────────────┘
 ```
 
-Cells: `xschem/lean_iref.sch`, `lean_ota.sch`, `lean_trim.sch`, `lean_stage2.sch`,
-`lean_pass.sch` (one block a file, reasons for sizes beside the devices); above them
-`spice/lean_ea.spice` (with estimated wire loads) and `spice/lean_ldo.spice`. Benches are
-plain ngspice decks in `benches/` (block benches in `benches/blocks/`); the trim solver is
-`lean/trim.py`. Design failures and their fixes are in `docs/design-notes.md`, the design
-review's findings in `docs/review.md`, open items in `signoff/pending`.
+Cells: `xschem/lean_iref.sch`, `lean_ota.sch`, `lean_pass.sch` (drawn in xschem) and
+`lean_trim.sch`, `lean_stage2.sch` (typed out by `xschem/lean_trim.py` and
+`xschem/lean_stage2.py`, committed beside their output); the reasons for the sizes stand
+beside the devices. Above them `spice/lean_ea.spice` and `spice/lean_ldo.spice`. Benches are
+plain ngspice decks in `benches/`; the trim solver is `lean/trim.py`. The design notes
+(`doc/design-notes.md`) hold each design failure with its cause and fix, the review table
+(`doc/design_review.rst`) every review finding with its covering run, and the crossing record
+(`doc/crossings.md`) every row at every corner crossing.
 
-Where the first cut departs from the plan's port table: lean_ota has no VCP (its PMOS mirror
-is a plain lvt mirror, as a low-voltage cascode mirror does not fit at ff 70 C) and lean_trim
-takes VCP to cascode its units; lean_stage2 has no VBN (its pull-down is an exponential
-mirror with no standing sink); the input pair's gates sit on VSS, not on a VGP replica (the
-source window holds at every corner with the pair at L 0.5 um). The design notes give the
+Where the design departs from the plan's port table: lean_iref has no VTR (the trim unit
+current comes from a leg of lean_ota's tail device inside lean_trim); lean_ota takes VCP for
+its cascoded mirror and lean_trim takes no VCP; stage 2 compares O1 with VBN, so O1 rests
+near VBN rather than a VSG under VIN; lean_pass holds a leak sink (a 1/20 replica of MP at
+VSG = 0 mirrored 20 times onto VOUT) beside MDIS and IMIN. Design notes 2, 3 and 4 give the
 numbers.
 
-## Results (first cut, schematic)
+## 2 Results
 
-Worst figure over the corners tt (0.9 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot (1.0 V,
-70 C), VREF 0.7 V and 50 pF unless the row says otherwise. Run: `signoff run
-signoff/lean.toml` (`make test`) on the commit that carries this table; every figure is
-schematic (SPICE netlists of the xschem cells, junction areas and estimated wire loads, no
-layout extracted).
+Worst figure over the sign-off's corners tt (0.9 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot
+(1.0 V, 70 C), VREF 0.7 V and 50 pF unless the row says otherwise. Run: `.ci/run` (`signoff
+run signoff/lean.toml`) in a fresh clone at commit c4c72ce. "Extracted" is lean_ea from its
+layout (capacitance) with lean_iref and lean_pass from their schematics; "schematic" is a
+block alone from its schematic. The table gives each row, its limit, the worst figure and
+where it falls.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Quiescent current, no load (iq) | 150 nA | 125 nA | tt |
-| Quiescent current, stretch | 80 nA | 125 nA, missed | tt |
-| \|VOUT - VREF\| after trim, 30 samples (trim) | 4 mV | 7.1 mV, missed (89 of 90 within) | ss_cold sample 25 |
-| Untrimmed offset sigma, 30 samples (offset_sigma) | 9 mV | 5.3 mV | tt |
-| Untrimmed \|VOUT - VREF\| at 10 uA, VREF 0.4/0.7 V (regulate_tt, regulate) | 5 / 10 mV | 1.7 mV (tt), 2.9 mV | ff_hot |
-| Load regulation 1 to 200 uA (load_reg) | 6 mV | 0.71 mV | ff_hot |
-| Line regulation 0.8 to 1.0 V (line_reg) | 5 mV | 2.7 mV | ss_cold |
-| Phase margin at 1 uA and 200 uA (pm) | 45 deg | 83 deg | ff_hot, 200 uA |
-| Undershoot, 1 to 200 uA in 100 us (undershoot) | 80 mV | 79.8 mV | tt |
-| Start-up settling, 0.1 and 10 ms ramps (startup) | 5 ms | 0.17 ms | ss_cold |
-| Reference current after start-up (startup_ref) | 0.5 nA min | 3.6 nA | ss_cold |
-| Output noise 10 Hz to 10 kHz, stretch | 150 uV | 330 uV, missed | ss_cold |
-| Model against transistors (model) | 1 mV | not built | |
-| Project: phase margin with no load (pm_noload) | 45 deg | 81 deg | tt |
-| Project: gain margin, 0 / 1 uA / 200 uA (gm_loop) | 6 dB | 7.2 dB | ss_cold, no load |
-| Project: VOUT still with no load (noload_still) | 1 mV | under 1 uV | |
-| Project: overshoot on release, VREF 0.4/0.7 V (overshoot) | 80 mV | 109 mV, missed | ss_cold, VREF 0.4 V |
-| Project: folding-node window (fold_window) | 0 mV min | 18 mV | ss_cold |
-| Project: pair-source window (pair_window) | 0 mV min | 64 mV | ff_hot, VREF 0.4 V |
-| Project: MP drive at G = 0.15 V (mp_drive) | 250 uA min | 261 uA | ss_cold |
+| Row | Limit | Worst figure | Where | Netlist |
+|---|---|---|---|---|
+| Quiescent current, no load (iq) | 150 nA | 127 nA | tt | extracted |
+| Quiescent current, stretch | 80 nA | 127 nA, missed | tt | extracted |
+| \|VOUT - VREF\| after trim, 30 samples (trim) | 4 mV | 1.57 mV | ff_hot sample 25 | extracted |
+| Untrimmed offset sigma, 30 samples (offset_sigma) | 9 mV | 1.33 mV | tt | extracted |
+| Untrimmed \|VOUT - VREF\|, VREF 0.4/0.7 V (regulate_tt, regulate) | 5 / 10 mV | 0.08 mV (tt), 0.48 mV | ff_hot | extracted |
+| Load regulation 1 to 200 uA (load_reg) | 6 mV | 0.03 mV | ff_hot | extracted |
+| Line regulation 0.8 to 1.0 V (line_reg) | 5 mV | 0.11 mV | ss_cold | extracted |
+| Phase margin at 1 uA and 200 uA (pm) | 45 deg | 69.6 deg | ff_hot, 200 uA | extracted |
+| Undershoot, 1 to 200 uA in 100 us (undershoot) | 80 mV | 27.9 mV | ss_cold | extracted |
+| Start-up settling, 0.1 and 10 ms ramps (startup) | 5 ms | 0.12 ms | tt, 0.1 ms | extracted |
+| Reference current after start-up (startup_ref) | 0.5 nA min | 3.59 nA | ss_cold | extracted |
+| Output noise 10 Hz to 10 kHz, stretch (noise) | 150 uV | 134 uV | ff_hot | extracted |
+| Model against transistors (model) | 1 mV | not built | | |
+| Project: phase margin with no load (pm_noload) | 45 deg | 74.0 deg | ff_hot | extracted |
+| Project: gain margin, 0 / 1 uA / 200 uA (gm_loop) | 6 dB | 16.1 dB | ss_cold, no load | extracted |
+| Project: VOUT still with no load (noload_still) | 1 mV | 1.2 uV | ss_cold | extracted |
+| Project: overshoot on release, VREF 0.4/0.7 V (overshoot) | 80 mV | 34.5 mV | ff_hot, VREF 0.4 V | extracted |
+| Project: undershoot from no load (undershoot_noload) | 80 mV | 199 mV, missed | ss_cold | extracted |
+| Project: line step 0.8 to 1.0 V in 10 us (line_step) | 100 mV | 6.7 mV | ff_hot | extracted |
+| Project: folding-node window (fold_window) | 0 mV min | 26.4 mV | ss_cold | extracted |
+| Project: pair-source window (pair_window) | 0 mV min | 75.6 mV | ff_hot, VREF 0.4 V | extracted |
+| Project: mirror window (mirror_window) | 0 mV min | 19.2 mV | ff_hot, VREF 0.4 V | extracted |
+| Project: O1 window (o1_window) | 0 mV min | 9.2 mV | ss_cold, VREF 0.4 V | extracted |
+| Project: MP drive at G = 0.15 V (mp_drive) | 250 uA min | 261 uA | ss_cold | schematic |
+| Project: lean_iref start-up (iref_start) | 0.5 nA min | 3.59 nA | ss_cold | schematic |
+| Project: lean_iref bias margin (bias_margin) | 0 mV min | 30.4 mV | ff_hot | schematic |
+| Project: trim step, least / greatest (trim_step_min, trim_step_max) | 1.7 / 2.5 mV | 1.76 / 2.32 mV | ss_cold / ff_hot | extracted |
 
-Planted faults (`tests/faults/`): the start-up injector on a dangling net must fail
-startup_ref, and MP's gate on VIN must fail startup; `signoff run` catches both.
+`signoff run signoff/lean_ea.toml` in the same run: DRC clean (the kit's deck and Magic's
+full rules), LVS matched, trim step 1.7 to 2.3 mV a code met at every corner on the extracted
+core, lean_ea 26561 um2 (213 by 125 um). The layout is in `doc/plots/lean_ea_layout.png`
+(`make plot`).
 
-## Commands
+Planted faults (`tests/faults/`, each a patch that the sign-off applies to a copy): the
+start-up injector on a dangling net must fail startup_ref, MP's gate on VIN must fail
+startup, and M1B and M2B in one n-well must fail LVS; `signoff run` catches all three.
 
-    make          netlists (xschem into build/), then every bench at tt and a table of results
-    make test     pytest (the trim solver), then signoff run on each configuration in signoff/
+At the corner crossings (`make crossings`, `doc/crossings.md`, outside CI) three more rows
+miss: o1_window -41.8 mV and mirror_window -11.7 mV at fs 70 C 0.8 V, and mp_drive 131 uA
+at sf 0 C 0.8 V; quiescent current reaches 4.9 uA at ff 70 C and 12.5 uA at fs 70 C, MP's
+leak (design notes 9).
 
-`.ci/run` installs what these use (Debian packages, a Python venv with numpy, scipy, pytest
-and matplotlib), checks the EDA tools the machine brings (ngspice, xschem, magic, netgen,
-signoff) and runs `make test`. A whole CI run (`.ci/run` in a fresh clone, empty HOME) took 4 min 30 s to 5 min 31 s on 8
-cores over four runs (the aim is 30 minutes); `signoff run` is about 4 min of it.
-
-## Sign-off
+## 3 Sign-off
 
 This project needs `signoff`, the machine's sign-off command (`signoff help`). It judges the
 rows locked in `signoff/lean.limits.toml` and `signoff/corners.limits.toml` (copies of the
-specification's lock) and the project's own rows in `signoff/lean.toml`. Only a last line
-SIGNOFF PASS is signed off. This first cut ends SIGNOFF FAIL: the trim, model and overshoot
-rows miss, and `signoff/pending` lists them with every part not built yet (the model, the
-layout of lean_ea and its analog configuration, the datasheet, two planted faults).
+specification's lock) and the project's own rows in `signoff/lean.toml` and
+`signoff/lean_ea.toml`. Only a last line SIGNOFF PASS is signed off. lean_ea's configuration
+(DRC, LVS, extraction, trim step, the one-well fault) ends SIGNOFF PASS. The regulator's
+configuration ends SIGNOFF OPEN: it is not signed off, because the rows in `signoff/pending`
+miss or are not built yet.
+
+## 4 Commands
+
+    make            netlists and layout, then every bench at tt and signoff's table of results
+    make test       pytest (the trim solver), then signoff run on each configuration in signoff/
+    make layout     build/layout/lean_ea.gds from layout/lean_ea.tcl
+    make plot       doc/plots/lean_ea_layout.png from the GDS (klayout)
+    make crossings  every bench at every corner crossing, outside CI, into doc/crossings.md
+
+`.ci/run` installs what these use (Debian packages, a Python venv with numpy, scipy, pytest
+and matplotlib), checks the EDA tools the machine brings (ngspice, xschem, magic, netgen,
+klayout, signoff) and runs `make test`. A whole CI run (`.ci/run` in a fresh clone, empty HOME) took
+10 min 32 s on 8 cores (the aim is 30 minutes, the bound 20); `signoff run signoff/lean.toml` is
+about 9 minutes of it.
+
+## 5 Open items
+
+`signoff/pending` lists every open item, and CI prints it.
+
+- The undershoot on a load step from no load, 199 mV against 80 mV (three recorded attempts,
+  design notes 4.9): with no load stage 2's tail is a few nA.
+- The quiescent current's stretch goal, 127 nA against 80 nA (shares in design notes 7.1).
+- At the corner crossings: o1_window and mirror_window at fs 70 C 0.8 V, mp_drive at sf 0 C
+  0.8 V (design notes 9.2, 9.3).
+- Not built yet: the Python model and its model row, the datasheet, and the planted fault
+  that moves a model figure.

@@ -306,7 +306,7 @@ The first drawing's via stacks to metal3 broke met3.6's minimum area, and a via1
 
 ### 8.6 Extracted figures against the schematic
 
-The run `signoff run signoff/lean.toml` reads every row on the extracted core (capacitance only) since the redrawing; the schematic figures come from `signoff sim signoff/lean.toml --schematic --corner tt,ss_cold,ff_hot` on the same commit. The table gives the rows that moved most, worst corner each.
+Every row of `signoff/lean.toml` runs on the extracted core (capacitance only) since the redrawing. The table gives the rows that moved most, worst of tt, ss_cold and ff_hot each: schematic from `signoff sim signoff/lean.toml step stb linestep --schematic --corner tt,ss_cold,ff_hot`, extracted from `.ci/run` (`signoff run signoff/lean.toml`), both at commit c4c72ce.
 
 | Row | Schematic | Extracted | Limit |
 |---|---|---|---|
@@ -315,9 +315,10 @@ The run `signoff run signoff/lean.toml` reads every row on the extracted core (c
 | undershoot_noload | 180 mV | 199 mV | 80 mV, missed |
 | line_step | 6.9 mV | 6.7 mV | 100 mV |
 | pm | 71.6 deg | 69.6 deg | 45 deg |
+| pm_noload | 75.5 deg | 74.0 deg | 45 deg |
 | gm_loop | 15.8 dB | 16.1 dB | 6 dB |
 
-The undershoot from no load grows by 18.6 mV at ss_cold: wiring capacitance on stage 2's boost nodes slows G further when the tail is a few nA (4.9).
+The undershoot from no load grows by 18.6 mV at ss_cold, most likely from wiring capacitance on stage 2's inner nodes, which slows G further when the tail is a few nA (4.9); no run splits it by node.
 
 ## 9 Corner crossings
 
