@@ -7,8 +7,9 @@ amplifier's input is a bulk-driven pfet_01v8 pair (each device in its own n-well
 input range reaches the upper rail and the loop runs at unity feedback with no divider, as in
 "0.6-V-VIN 7.0-nA-IQ 0.75-mA-IL CMOS Capacitor-Less LDO for Low-Voltage
 Micro-Energy-Harvested Supplies" (IEEE TCAS-I, 2022), section III. Every block is
-transistors; the core lean_ea is drawn in Magic, and every row of the sign-off runs on its
-extracted layout (capacitance only), with lean_iref and lean_pass from their schematics.
+transistors; the core lean_ea is drawn in Magic, and every row of the sign-off that holds it
+runs on its extracted layout (capacitance only), with lean_iref and lean_pass from their
+schematics.
 
 ## 1 Blocks
 
@@ -37,7 +38,7 @@ beside the devices. Above them `spice/lean_ea.spice` and `spice/lean_ldo.spice`.
 plain ngspice decks in `benches/`; the trim solver is `lean/trim.py`. The design notes
 (`doc/design-notes.md`) hold each design failure with its cause and fix, the review table
 (`doc/design_review.rst`) every review finding with its covering run, and the crossing record
-(`doc/crossings.md`) every row at every corner crossing.
+(`doc/crossings.md`) the rows of ten benches at every corner crossing.
 
 Where the design departs from the plan's port table: lean_iref has no VTR (the trim unit
 current comes from a leg of lean_ota's tail device inside lean_trim); lean_ota takes VCP for
@@ -87,7 +88,7 @@ where it falls.
 
 `signoff run signoff/lean_ea.toml` in the same run: DRC clean (the kit's deck and Magic's
 full rules), LVS matched, trim step 1.7 to 2.3 mV a code met at every corner on the extracted
-core, lean_ea 26561 um2 (213 by 125 um). The layout is in `doc/plots/lean_ea_layout.png`
+core, lean_ea 26561 um2 (about 213 by 125 um). The layout is in `doc/plots/lean_ea_layout.png`
 (`make plot`).
 
 Planted faults (`tests/faults/`, each a patch that the sign-off applies to a copy): the
@@ -120,8 +121,8 @@ miss or are not built yet.
 `.ci/run` installs what these use (Debian packages, a Python venv with numpy, scipy, pytest
 and matplotlib), checks the EDA tools the machine brings (ngspice, xschem, magic, netgen,
 klayout, signoff) and runs `make test`. A whole CI run (`.ci/run` in a fresh clone, empty HOME) took
-10 min 32 s on 8 cores (the aim is 30 minutes, the bound 20); `signoff run signoff/lean.toml` is
-about 9 minutes of it.
+10 min 32 s and 14 min 35 s on 8 cores over two runs at commits c4c72ce and 68587bf (the aim
+is 30 minutes, the bound 20); `signoff run signoff/lean.toml` is 9 to 13 minutes of it.
 
 ## 5 Open items
 
