@@ -61,7 +61,9 @@ sim: netlist layout $(STAMP)
 
 # ---- crossings: outside CI, results recorded in doc/crossings.md, misses too ----
 CROSSING_BENCHES := iref_op op pass iq reg line load step stb linestep
-CROSSING_CORNERS := tt,ss_cold,ff_hot,ss_cold_hi,ss_hot_lo,ss_hot_hi,ff_cold_lo,ff_cold_hi,ff_hot_lo,sf_cold_lo,sf_hot_lo,fs_cold_lo,fs_hot_lo,tt_cold,tt_hot
+# every corner of the lock and of the record, by name
+CROSSING_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {print $$2; c = 0}' \
+  signoff/corners.limits.toml records/crossings.toml | paste -sd, -)
 
 crossings: netlist layout $(STAMP)
 	@mkdir -p build
