@@ -86,6 +86,9 @@ where it falls.
 | Project: lean_iref bias margin (bias_margin) | 0 mV min | 30.4 mV | ff_hot | schematic |
 | Project: trim step, least / greatest (trim_step_min, trim_step_max) | 1.7 / 2.5 mV | 1.76 / 2.32 mV | ss_cold / ff_hot | extracted |
 
+At VREF 0.4 V (design notes 8.7, extracted) the undershoot reads 38.7 mV, the phase margin
+67.2 deg, the no-load gain margin 12.0 dB and the undershoot from no load 236 mV.
+
 `signoff run signoff/lean_ea.toml` in the same run: DRC clean (the kit's deck and Magic's
 full rules), LVS matched, trim step 1.7 to 2.3 mV a code met at every corner on the extracted
 core, lean_ea 26561 um2 (about 213 by 125 um). The layout is in `doc/plots/lean_ea_layout.png`
@@ -128,8 +131,8 @@ is 30 minutes, the bound 20); `signoff run signoff/lean.toml` is 9 to 13 minutes
 
 `signoff/pending` lists every open item, and CI prints it.
 
-- The undershoot on a load step from no load, 199 mV against 80 mV (three recorded attempts,
-  design notes 4.9): with no load stage 2's tail is a few nA.
+- The undershoot on a load step from no load, 199 mV against 80 mV (236 mV at VREF 0.4 V;
+  three recorded attempts, design notes 4.9): with no load stage 2's tail is a few nA.
 - The quiescent current's stretch goal, 127 nA against 80 nA (shares in design notes 7.1).
 - At the corner crossings: o1_window and mirror_window at fs 70 C 0.8 V, mp_drive at sf 0 C
   0.8 V (design notes 9.2, 9.3).

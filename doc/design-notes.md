@@ -320,6 +320,19 @@ Every row of `signoff/lean.toml` runs on the extracted core (capacitance only) s
 
 The undershoot from no load grows by 18.6 mV at ss_cold, most likely from wiring capacitance on stage 2's inner nodes, which slows G further when the tail is a few nA (4.9); no run splits it by node.
 
+### 8.7 Load steps and loop at VREF 0.4 V
+
+The sign-off's step and stb rows run at VREF 0.7 V (overshoot at both). The run `signoff sim signoff/lean.toml step stb --at vref=0.4 --corner tt,ss_cold,ff_hot` (extracted core, commit c2d1a9d) reads them at VREF 0.4 V; the table gives the worst corner of each against the issue's targets for the drive of G.
+
+| Row | VREF 0.4 V | Where | Target | Limit |
+|---|---|---|---|---|
+| undershoot | 38.7 mV | ff_hot | 64 mV | 80 mV |
+| overshoot | 34.5 mV | ff_hot | 64 mV | 80 mV |
+| pm | 67.2 deg | ff_hot, 200 uA | 55 deg | 45 deg |
+| pm_noload | 69.3 deg | tt | 55 deg | 45 deg |
+| gm_loop | 12.0 dB | ss_cold, no load | 8 dB | 6 dB |
+| undershoot_noload | 236 mV | ss_cold | | 80 mV, missed |
+
 ## 9 Corner crossings
 
 `make crossings` runs the op, iref_op, pass, iq, reg, line, load, step, stb and linestep benches at the sign-off's three corners and at the crossings the ranges allow (ss and ff at both supplies and both temperatures, sf and fs at 0.8 V and both temperatures, tt at 0 C and 70 C, the passives low at ss_cold and high at ff_hot), and records its table in `doc/crossings.md` with the commit it ran on. lean_ea runs extracted, lean_iref and lean_pass from their schematics. Of the rows these benches judge, all hold at every crossing but those below, each listed in `signoff/pending`; startup, offset and trim are not run at the crossings.
