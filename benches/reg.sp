@@ -1,14 +1,20 @@
-* LEAN reg: untrimmed |VOUT - VREF| at 10 uA, VREF {vref}, code 0, from a VIN ramp
+* ------------------------------------------------------------------------------------
+* reg.sp                     Untrimmed error of VOUT at 10 uA
+* ------------------------------------------------------------------------------------
 .include common.inc
 .param vref=0.7 iload=10u cload=50p
 .include reading.inc
+
+* ---- measurement --------------------------------------------------------------------
 .control
 tran 1u 3m
-meas tran vavg avg v(vout) from=2.5m to=3m
-meas tran vpp pp v(vout) from=2.5m to=3m
-meas tran vr avg v(vrefs) from=2.5m to=3m
+meas tran vavg  avg v(vout)  from=2.5m to=3m
+meas tran vpp   pp  v(vout)  from=2.5m to=3m
+meas tran vr    avg v(vrefs) from=2.5m to=3m
 let err_mv = abs(vavg - vr) * 1000
-* a regulator that is not still has no error to report
+
+* The error is printed only when VOUT is still, because a moving VOUT has no settled
+* error to report.
 if vpp < 1e-3
   print err_mv
 end

@@ -1,22 +1,6 @@
-"""Production trim solver for LEAN.
-
-One untrimmed reading, VOUT and VREF in volts at 10 uA, 27 C and VIN 0.9 V, gives the trim code
-
-    v = clamp(round(-(VOUT - VREF) / 2 mV), -16, 15)
-
-Code v moves VOUT by +2v mV, so the code cancels the offset to within half a step (1 mV).
-round() here is round half away from zero: an offset of exactly +3 mV gives -2, and -3 mV gives +2.
-The reading is taken as the decimal number it was written as, so a half step stays a half step
-(0.703 - 0.700 is 1.5 steps, not the 1.4999... that binary floats make of it).
-
-The code drives the pins TRIM4..TRIM0 as a 5-bit two's complement word, TRIM4 the sign.
-
-Command line, from a reading given as options or as lines 'vout = X' and 'vref = Y' (any order,
-other lines ignored, as in a bench's log) in a file or on standard input:
-
-    python3 -m lean.trim --vout 0.7052 --vref 0.7
-    python3 -m lean.trim reading.txt
-"""
+# --------------------------------------------------------------------------------------
+# trim.py                    Production trim solver
+# --------------------------------------------------------------------------------------
 
 import argparse
 import math
@@ -24,7 +8,9 @@ import re
 import sys
 from decimal import ROUND_HALF_UP, Decimal
 
-STEP_V = Decimal("0.002")  # VOUT moves 2 mV per code
+# ---- trim word ------------------------------------------------------------------------
+# Code v moves VOUT by +2v mV, so the rounded code cancels the offset to within 1 mV.
+STEP_V = Decimal("0.002")
 CODE_MIN, CODE_MAX = -16, 15  # 5-bit two's complement
 PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 
@@ -32,32 +18,38 @@ _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 _READING = re.compile(r"\s*(vout|vref)\s*=(.*)", re.IGNORECASE)
 
 
+# ---- reading --------------------------------------------------------------------------
 class ReadingError(ValueError):
     """A reading that is missing, empty, not a number or not finite."""
 
 
 def volts(value, name="reading"):
-    """A reading in volts as an exact Decimal: a plain decimal number, finite."""
+    """A reading in volts as an exact Decimal, refused unless a plain finite number."""
     text = str(value).strip()
     if not text:
         raise ReadingError(f"{name} is empty")
     if not _NUMBER.fullmatch(text):
         what = "not finite" if text.lower().lstrip("+-") in ("nan", "inf", "infinity") else "not a number"
         raise ReadingError(f"{name} = {text!r} is {what}")
+    # The reading is kept as the decimal it was written as, because binary floats turn
+    # a half step into 1.4999... steps (0.703 - 0.700).
     number = Decimal(text)
     if not math.isfinite(float(number)):
         raise ReadingError(f"{name} = {text!r} is not finite")
     return number
 
 
+# ---- code -----------------------------------------------------------------------------
 def steps(vout, vref):
     """The code before the clamp: -(VOUT - VREF) / 2 mV, rounded half away from zero."""
+    # Halves are rounded away from zero, not to even as by round(), so +3 mV gives -2
+    # and -3 mV gives +2.
     offset = volts(vout, "vout") - volts(vref, "vref")
     return int((-offset / STEP_V).to_integral_value(rounding=ROUND_HALF_UP))
 
 
 def code(vout, vref):
-    """The trim code for one untrimmed reading, saturated to -16..15."""
+    """The trim code for one untrimmed reading at 10 uA, 27 C and VIN 0.9 V, within -16..15."""
     return max(CODE_MIN, min(CODE_MAX, steps(vout, vref)))
 
 
@@ -70,7 +62,7 @@ def bits(code):
 
 
 def read(text):
-    """(vout, vref) as written in lines 'vout = X' and 'vref = Y'; each must appear once."""
+    """(vout, vref) from lines 'vout = X' and 'vref = Y', each given once, others ignored."""
     found = {}
     for line in text.splitlines():
         match = _READING.fullmatch(line)
@@ -86,8 +78,9 @@ def read(text):
     return found["vout"], found["vref"]
 
 
+# ---- command line ---------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lean.trim", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="python3 -m lean.trim", description="Production trim solver for LEAN.")
     parser.add_argument("file", nargs="?", help="a file with lines 'vout = X' and 'vref = Y' (default: standard input)")
     parser.add_argument("--vout", help="untrimmed VOUT in volts")
     parser.add_argument("--vref", help="VREF in volts")

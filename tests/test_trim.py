@@ -1,8 +1,6 @@
-"""Tests of the production trim solver, lean.trim.
-
-Every expected code below was worked out by hand from v = round(-(VOUT - VREF) / 2 mV), half
-away from zero, clamped to -16..15; every expected word from 5-bit two's complement, TRIM4 first.
-"""
+# --------------------------------------------------------------------------------------
+# test_trim.py               Tests of the production trim solver
+# --------------------------------------------------------------------------------------
 
 import subprocess
 import sys
@@ -14,14 +12,16 @@ from lean import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# (VOUT, VREF, code): offset in mV -> -offset / 2 mV -> rounded
+# ---- known readings -------------------------------------------------------------------
+# Each code follows from the rounding rule v = round(-(VOUT - VREF) / 2 mV), halves away
+# from zero, clamped to -16..15. The comments give offset, -offset / 2 mV and code.
 KNOWN = [
     ("0.7070", "0.7", -4),   # +7.0 mV -> -3.5 -> -4 (half away from zero)
     ("0.6948", "0.7", 3),    # -5.2 mV -> +2.6 -> +3
     ("0.7030", "0.7", -2),   # +3.0 mV -> -1.5 -> -2 (half away from zero)
     ("0.6970", "0.7", 2),    # -3.0 mV -> +1.5 -> +2 (half away from zero)
-    ("0.7050", "0.7", -3),   # +5.0 mV -> -2.5 -> -3 (half away from zero; half to even gives -2)
-    ("0.6990", "0.7", 1),    # -1.0 mV -> +0.5 -> +1 (half away from zero; half to even gives 0)
+    ("0.7050", "0.7", -3),   # +5.0 mV -> -2.5 -> -3 (half away from zero, half to even gives -2)
+    ("0.6990", "0.7", 1),    # -1.0 mV -> +0.5 -> +1 (half away from zero, half to even gives 0)
     ("0.7009", "0.7", 0),    # +0.9 mV -> -0.45 -> 0
     ("0.7011", "0.7", -1),   # +1.1 mV -> -0.55 -> -1
     ("0.6989", "0.7", 1),    # -1.1 mV -> +0.55 -> +1
@@ -34,7 +34,7 @@ KNOWN = [
     ("0.6710", "0.7", 15),   # -29 mV -> +14.5 -> +15, the last code in range
 ]
 
-# Offsets beyond the range saturate.
+# saturated beyond the range
 SATURATED = [
     ("0.7400", "0.7", -16),  # +40 mV -> -20 -> -16
     ("0.6600", "0.7", 15),   # -40 mV -> +20 -> +15
@@ -44,7 +44,8 @@ SATURATED = [
     ("0", "0.7", 15),        # -700 mV
 ]
 
-# code: (TRIM4, TRIM3, TRIM2, TRIM1, TRIM0), by hand
+# Each word is the code in 5-bit two's complement, TRIM4 first, so a negative code reads
+# as 32 + code.
 WORDS = {
     -16: (1, 0, 0, 0, 0),
     -9: (1, 0, 1, 1, 1),     # 32 - 9 = 23 = 10111
@@ -64,7 +65,7 @@ WORDS = {
 
 
 def solve(*args, stdin=None):
-    """Run the command line; returns (exit status, {name: value} of 'name = value' lines, stdout, stderr)."""
+    """Run the command line and return its status, its 'name = value' lines as a dict, stdout and stderr."""
     done = subprocess.run([sys.executable, "-m", "lean.trim", *map(str, args)], cwd=ROOT, input=stdin,
                           capture_output=True, text=True, timeout=60)
     lines = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
@@ -75,6 +76,7 @@ def word_of(lines):
     return tuple(int(lines[pin]) for pin in ("trim4", "trim3", "trim2", "trim1", "trim0"))
 
 
+# ---- solver ---------------------------------------------------------------------------
 @pytest.mark.parametrize("vout, vref, expected", KNOWN + SATURATED)
 def test_code_from_strings_and_floats(vout, vref, expected):
     assert trim.code(vout, vref) == expected
@@ -82,7 +84,7 @@ def test_code_from_strings_and_floats(vout, vref, expected):
 
 
 @pytest.mark.parametrize("code, word", WORDS.items())
-def test_bits_by_hand(code, word):
+def test_bits_of_known_codes(code, word):
     assert trim.bits(code) == word
 
 
@@ -99,13 +101,14 @@ def test_bits_refuses_what_is_no_code(bad):
 
 
 def test_trim_cancels_offset_to_half_a_step():
-    # code v moves VOUT by +2v mV: inside the range the residual is at most 1 mV
+    # Code v moves VOUT by +2v mV, so inside the range the residual is at most 1 mV.
     for tenth_mv in range(-310, 311):
         offset_mv = tenth_mv / 10
         v = trim.code(f"{0.7 + offset_mv / 1000:.5f}", "0.7")
         assert abs(offset_mv + 2 * v) <= 1.0 + 1e-9, (offset_mv, v)
 
 
+# ---- command line ---------------------------------------------------------------------
 @pytest.mark.parametrize("vout, vref, expected", KNOWN + SATURATED)
 @pytest.mark.parametrize("vout_first", [True, False])
 def test_command_line_file_in_both_orders(tmp_path, vout, vref, expected, vout_first):
