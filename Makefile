@@ -83,6 +83,15 @@ crossings: netlist layout $(STAMP)
 	  cat build/crossings-drive/spec/table.md; } > doc/crossings.md
 	@echo "doc/crossings.md written"
 
+# ---- model records: the model at every corner of the lock and the record ----
+.PHONY: model-records
+model-records: netlist layout $(STAMP)
+	@mkdir -p build
+	status=0; $(WITH_VENV) signoff sim records/crossings.toml model --corner $(CROSSING_CORNERS) --samples 0 \
+	  -j $(JOBS) --out build/model-records > build/model-records.log 2>&1 || status=$$?; \
+	$(PY) records/model_records.py build/model-records --status $$status --commit $$(git rev-parse --short HEAD) \
+	  --record doc/model-records.md --plots doc/plots
+
 # ---- tests ----
 test: pytest signoff
 
