@@ -33,5 +33,10 @@ if abs(vlow - vr) < 0.02 and pplow < 1e-3
     print excursion_mv rise_mv fall_mv
   end
 end
+
+* ---- curves -------------------------------------------------------------------------
+set wr_singlescale
+set wr_vecnames
+wrdata linestep.txt v(vout) v(vin) v(vrefs)
 .endc
 .end

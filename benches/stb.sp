@@ -1,30 +1,37 @@
-* LEAN stb: loop gain broken at VSNS (series AC source between VOUT and VSNS) at {iload}.
-* pm_deg is the smallest phase margin over every unity-gain crossing; gm_db the gain margin
-* at each -180 degree crossing above the first unity crossing (the smallest printed);
-* n_cross counts the unity crossings. No crossing: no value.
+* ------------------------------------------------------------------------------------
+* stb.sp                     Loop gain, phase margin and gain margin
+* ------------------------------------------------------------------------------------
 .include common.inc
 .param vref=0.7 iload=1u cload=50p
-VIN vin 0 {vdd}
-XDUT vin 0 vref vout vsn t4 t3 t2 t1 t0 lean_ldo
-VAC vsn vout dc 0 ac 1
-* the load's current collapses below about 0.1 V, so that no false operating point
-* with VOUT pulled below VSS exists; at VOUT = VREF it is {iload} and flat
-BIL vout 0 I = {iload} * (1 - exp(-max(v(vout), 0) / 0.02))
+
+* ---- loop broken at VSNS ------------------------------------------------------------
+VIN   vin   0  {vdd}
+XDUT  vin 0 vref vout vsn t4 t3 t2 t1 t0 lean_ldo
+VAC   vsn   vout  dc 0 ac 1
+* The load's current collapses below about 0.1 V, so that no false operating point
+* with VOUT pulled below VSS exists. At VOUT = VREF it is {iload} and flat.
+BIL   vout  0  I = {iload} * (1 - exp(-max(v(vout), 0) / 0.02))
 .nodeset v(vout)={vref}
+
+* ---- operating point ----------------------------------------------------------------
 .control
 op
 let vop = v(vout) - v(vrefs)
 let vopa = abs(vop)
 print vop
-* the operating point must be the regulating one; kept as a variable across the ac plot
+* kept as a variable, as vectors do not survive into the ac plot
 set regulating = 0
 if vopa < 0.05
   set regulating = 1
 end
+
+* ---- loop gain ----------------------------------------------------------------------
 ac dec 40 0.01 100meg
 let t = -v(vout) / v(vsn)
 let mag = db(t)
 let ph = 180 / pi * cph(t)
+
+* phase margin: the smallest over every unity crossing
 let n = length(mag)
 let k = 1
 let ncross = 0
@@ -50,6 +57,8 @@ while k < n
   end
   let k = k + 1
 end
+
+* gain margin: the smallest at each -180 degree crossing above the first unity crossing
 let gm_worst = 1000
 let k = first_f + 1
 while k < n
@@ -63,6 +72,8 @@ while k < n
   end
   let k = k + 1
 end
+
+* ---- figures ------------------------------------------------------------------------
 let fu_hz = real(frequency[first_f])
 let pm_deg = pm_worst
 let gm_db = gm_worst
@@ -74,5 +85,10 @@ if $regulating = 1
     print pm_deg gm_db fu_hz n_cross dc_gain_db
   end
 end
+
+* ---- curves -------------------------------------------------------------------------
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt mag ph
 .endc
 .end

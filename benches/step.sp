@@ -32,5 +32,10 @@ let t_catch_us = (tc - 2m) * 1e6
 if abs(v0 - vr) < 0.05 and abs(vend - vr) < 0.05 and vpp0 < 1e-3
   print undershoot_mv overshoot_mv t_catch_us
 end
+
+* ---- curves -------------------------------------------------------------------------
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(vout) v(vrefs)
 .endc
 .end
