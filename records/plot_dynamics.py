@@ -320,7 +320,7 @@ def psrr_record(args, runs):
                      for low, high in zip(args.psrr_iloads, args.psrr_iloads[1:]))
         lines.append(
             f"In {len(negative)} of {len(args.corners) * len(args.psrr_iloads)} cases the least rejection is "
-            f"negative: VOUT's ripple is larger than VIN's, by up to {-least[0]:.1f} dB ({least[1]}, "
+            f"negative, so VOUT's ripple is larger than VIN's, by up to {-least[0]:.1f} dB ({least[1]}, "
             f"{load_name(least[2])}, {least[3]:.0f} kHz). These peaks fall between {span[0]:.0f} and "
             f"{span[-1]:.0f} kHz, far above the loop's unity-gain frequency ({min(unity) / 1e3:.2f} to "
             f"{max(unity) / 1e3:.2f} kHz in the stb runs at 50 pF).")
@@ -366,7 +366,7 @@ def powerup_record(args, runs):
     peak = max(early)
     lines.append(
         f"With VIN up first and VREF at 0 V, VOUT rises during VIN's ramp to a peak of {peak[0]:.0f} mV "
-        f"({peak[1]}) and falls back as the loop takes hold; at VREF's edge it rests at "
+        f"({peak[1]}) and falls back as the loop takes hold. At VREF's edge it rests at "
         f"{min(item[2] for item in early):.1f} to {max(item[2] for item in early):.1f} mV.")
     for order, label in ((0, "VIN first"), (1, "VREF first")):
         times = [settling[(corner, order)] for corner in args.corners if settling[(corner, order)] is not None]
@@ -406,7 +406,7 @@ def cload_record(args, runs):
     lines = [
         "The stb bench breaks the loop at VSNS and reads the phase margin (the least over every",
         "unity crossing) and the gain margin (the least at a -180 degree crossing above the first",
-        "unity crossing) at each load capacitance and load current. The table gives both; \"none\"",
+        "unity crossing) at each load capacitance and load current. The table gives both. \"None\"",
         f"is a phase that never reaches -180 degrees, and a value under {args.pm_limit} deg or {args.gm_limit} dB is",
         "marked as a miss.",
         "",
@@ -488,10 +488,10 @@ def cload_record(args, runs):
             lines.append("")
             lines.append(
                 f"At {si(cload, 'F')}, {corner}, {load_name(iload)} the loop gain crosses unity {len(crossings)} "
-                f"times ({points}, interpolated): a peak above 0 dB follows the first crossing. The bench reads "
-                f"the phase margin as 180 deg plus the phase at every crossing, so the later crossings give "
-                f"{pm:.1f} deg. Counted from -180 deg modulo 360, their phase is {later:.0f} deg or more away, "
-                f"and the no-load run below finds VOUT still at this point; the case is kept as a miss, "
+                f"times ({points}, interpolated), as a peak above 0 dB follows the first crossing. The bench "
+                f"reads the phase margin as 180 deg plus the phase at every crossing, so the later crossings "
+                f"give {pm:.1f} deg. Counted from -180 deg modulo 360, their phase is {later:.0f} deg or more "
+                f"away, and the no-load run below finds VOUT still at this point. The case is kept as a miss, "
                 f"as the bench defines the margin.")
 
     # VOUT with no load at the ends of the sweep
