@@ -83,6 +83,26 @@ crossings: netlist layout $(STAMP)
 	  cat build/crossings-drive/spec/table.md; } > doc/crossings.md
 	@echo "doc/crossings.md written"
 
+# ---- statistics: offset and trim samples, IQ by block, outside CI, into doc/statistics.md ----
+.PHONY: statistics
+STATISTICS := records/statistics.toml
+# the record's own corners, by name
+STATISTICS_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {print $$2; c = 0}' \
+  $(STATISTICS) | paste -sd, -)
+
+# A run that misses a row still writes its figures, so each exit status goes into the record;
+# the plot script stops when a run left no figures.
+statistics: netlist layout $(STAMP)
+	rm -rf build/statistics && mkdir -p build/statistics
+	offset=0; $(WITH_VENV) signoff sim $(STATISTICS) offset trim --corner tt,ss_cold,ff_hot --samples 30 \
+	  -j $(JOBS) --out build/statistics/offset > build/statistics/offset.log 2>&1 || offset=$$?; \
+	paths=0; $(WITH_VENV) signoff sim $(STATISTICS) iq_paths --corner $(STATISTICS_CORNERS) -j $(JOBS) \
+	  --out build/statistics/paths > build/statistics/paths.log 2>&1 || paths=$$?; \
+	total=0; $(WITH_VENV) signoff sim $(STATISTICS) iq --corner tt_27_0v9 -j $(JOBS) \
+	  --out build/statistics/total > build/statistics/total.log 2>&1 || total=$$?; \
+	$(PY) records/plot_statistics.py build/statistics --commit $$(git rev-parse --short HEAD) \
+	  --status offset=$$offset,paths=$$paths,total=$$total --plots doc/plots --record doc/statistics.md
+
 # ---- tests ----
 test: pytest signoff
 

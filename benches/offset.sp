@@ -1,4 +1,6 @@
-* LEAN offset: untrimmed VOUT - VREF (signed) at 10 uA, code 0, one mismatch sample
+* ------------------------------------------------------------------------------------
+* offset.sp                  Untrimmed VOUT - VREF at 10 uA, code 0
+* ------------------------------------------------------------------------------------
 .include common.inc
 .param vref=0.7 iload=10u cload=50p
 .include reading.inc

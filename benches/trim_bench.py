@@ -1,13 +1,6 @@
-"""LEAN trim bench: one mismatch sample, trimmed as in production, then read at the corner.
-
-signoff runs this once for each corner and sample, with $SIGNOFF_HEADER (the corner's models,
-its mismatch draw, temperature and parameters) and $SIGNOFF_NETLIST (the cells). Two ngspice
-runs share that header, so they see the same die:
-  1. the untrimmed reading: code 0, 10 uA, at 27 C and VIN 0.9 V whatever the corner;
-  2. the trimmed run: the code that lean.trim picks from that reading, at the corner itself.
-It prints vos_untrimmed_mv (signed), code, and vos_trimmed_mv = |VOUT - VREF| in mV, and exits
-non-zero when a simulation or the solver fails.
-"""
+# --------------------------------------------------------------------------------------
+# trim_bench.py              One mismatch sample, trimmed, read at the corner
+# --------------------------------------------------------------------------------------
 
 import os
 import re
@@ -20,6 +13,7 @@ from lean import trim
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
+# settled reading over the last 0.5 ms
 MEASURE = """
 .control
 tran 1u 3m
@@ -57,18 +51,24 @@ def simulate(name, folder, header, netlist, extra):
 
 
 def main():
+    # Both runs include this sample's header, so they see the same die.
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     # The untrimmed reading is taken at 27 C and 0.9 V on this corner's die: the last .temp and
     # .param vdd win over the header's.
     vout, vref = simulate("untrimmed", folder, header, netlist, [".temp 27", ".param vdd=0.9"])
+
+    # code from the reading, then the trimmed run at the corner
     code = trim.code(vout, vref)
     pins = dict(zip(trim.PINS, trim.bits(code)))
     vout_t, vref_t = simulate("trimmed", folder, header, netlist,
                               [".param " + " ".join(f"{pin}={bit}" for pin, bit in pins.items())])
+
+    # figures, in mV
     print(f"vos_untrimmed_mv = {(float(vout) - float(vref)) * 1e3:.6g}")
     print(f"code = {code}")
     print(f"vos_trimmed_mv = {abs(float(vout_t) - float(vref_t)) * 1e3:.6g}")
+    print(f"vos_trimmed_signed_mv = {(float(vout_t) - float(vref_t)) * 1e3:.6g}")
 
 
 if __name__ == "__main__":
