@@ -18,8 +18,8 @@ GATE_STEP     = 1e-3                   # lean_pass gate sweep, V
 GATE_SPAN     = 0.75                   # below VIN
 VOUT_STEP     = 5e-3                   # for lean_pass's output conductance
 TRIM_CODES    = (-16, 15)              # ends of the trim range
-SEARCH_SPAN   = 20e-3                  # input search, each side of its guess
-SEARCH_STEPS  = 20                     # halvings: 40 mV / 2^20 = 0.04 uV
+SEARCH_SPAN   = 12e-3                  # input search, each side of its guess
+SEARCH_STEPS  = 16                     # halvings: 24 mV / 2^16 = 0.4 uV
 SWEEP_POINTS  = 40                     # lean_ea transfer across the load range
 LOADS         = (1e-6, 3e-6, 10e-6, 30e-6, 60e-6, 100e-6, 150e-6, 200e-6)
 PIN_BITS      = (4, 3, 2, 1, 0)

@@ -134,9 +134,16 @@ class Model:
         _, current, conductance = self.blocks.pass_curve(vin)
         return np.interp(load, current[::-1], conductance[::-1])
 
-    def loop_gain(self, load, vin):
-        """DC loop gain with a current load: A g_mP / g_out."""
-        return self.ea_gain * self.pass_transconductance(load, vin) / self.output_conductance(load, vin)
+    def local_gain(self, load):
+        """lean_ea's dG / dVSNS at the gate level of the load, at the corner's VIN."""
+        gate, amplifier_input = self.blocks.amplifiers[self.vin_rest]
+        slope = np.gradient(gate, amplifier_input)
+        return np.interp(self.blocks.gate(load, self.vin_rest), gate, slope)
+
+    def loop_gain(self, load):
+        """DC loop gain with a current load, A g_mP / g_out, at the corner's VIN."""
+        vin = self.vin_rest
+        return self.local_gain(load) * self.pass_transconductance(load, vin) / self.output_conductance(load, vin)
 
     # noise: lean_ea's input noise, passed at unity up to the crossover
     def noise_density(self, frequency):
@@ -159,8 +166,8 @@ class Model:
             "offset_signed_mv": self.offset * 1e3,
             "trim_step_mv": self.trim_step * 1e3,
             "ea_gain_db": 20 * math.log10(self.ea_gain),
-            "loop_gain_1u_db": 20 * math.log10(float(self.loop_gain(LOAD_LOW, vin))),
-            "loop_gain_200u_db": 20 * math.log10(float(self.loop_gain(LOAD_HIGH, vin))),
+            "loop_gain_1u_db": 20 * math.log10(float(self.loop_gain(LOAD_LOW))),
+            "loop_gain_200u_db": 20 * math.log10(float(self.loop_gain(LOAD_HIGH))),
             "gmp_1u_us": float(self.pass_transconductance(LOAD_LOW, vin)) * 1e6,
             "gmp_200u_us": float(self.pass_transconductance(LOAD_HIGH, vin)) * 1e6,
             "load_term_mv": abs(low - high) * 1e3,

@@ -83,7 +83,8 @@ def test_gain_and_loop_gain(fitted):
     assert fitted.ea_gain == pytest.approx(A, rel=1e-6)
     assert float(fitted.pass_transconductance(100e-6, VDD)) == pytest.approx(K, rel=1e-6)
     assert float(fitted.output_conductance(100e-6, VDD)) == pytest.approx(G_OUT, rel=1e-6)
-    assert float(fitted.loop_gain(100e-6, VDD)) == pytest.approx(A * K / G_OUT, rel=1e-6)
+    assert float(fitted.local_gain(100e-6)) == pytest.approx(A, rel=1e-6)
+    assert float(fitted.loop_gain(100e-6)) == pytest.approx(A * K / G_OUT, rel=1e-6)
 
 
 def test_figures(fitted):

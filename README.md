@@ -35,7 +35,10 @@ Cells: `xschem/lean_iref.sch`, `lean_ota.sch`, `lean_pass.sch` (drawn in xschem)
 `lean_trim.sch`, `lean_stage2.sch` (typed out by `xschem/lean_trim.py` and
 `xschem/lean_stage2.py`, committed beside their output); the reasons for the sizes stand
 beside the devices. Above them `spice/lean_ea.spice` and `spice/lean_ldo.spice`. Benches are
-plain ngspice decks in `benches/`; the trim solver is `lean/trim.py`. The design notes
+plain ngspice decks in `benches/`; the trim solver is `lean/trim.py` and the behavioural
+model `lean/model.py`, fitted by the model bench (`benches/model_bench.py`) from block runs at
+each corner. The datasheet (`doc/datasheet.md`) gives the characteristics over the corners,
+each figure marked model, schematic or extracted with its run. The design notes
 (`doc/design-notes.md`) hold each design failure with its cause and fix, the review table
 (`doc/design_review.rst`) every review finding with its covering run, and the crossing record
 (`doc/crossings.md`) the rows of ten benches at every corner crossing.
@@ -70,7 +73,9 @@ where it falls.
 | Start-up settling, 0.1 and 10 ms ramps (startup) | 5 ms | 0.12 ms | tt, 0.1 ms | extracted |
 | Reference current after start-up (startup_ref) | 0.5 nA min | 3.59 nA | ss_cold | extracted |
 | Output noise 10 Hz to 10 kHz, stretch (noise) | 150 uV | 134 uV | ff_hot | extracted |
-| Model against transistors (model) | 1 mV | not built | | |
+| Model against transistors, 1 to 200 uA (model) | 1 mV | 0.027 mV | ss_cold | extracted |
+| Project: lean_ea's offset with no mismatch, model (offset_systematic) | 4 mV | 0.48 mV | ff_hot | extracted |
+| Project: the model's gain term, 1 to 200 uA (gain_term) | 0.8 mV | 0.019 mV | ff_hot | extracted |
 | Project: phase margin with no load (pm_noload) | 45 deg | 74.0 deg | ff_hot | extracted |
 | Project: gain margin, 0 / 1 uA / 200 uA (gm_loop) | 6 dB | 16.1 dB | ss_cold, no load | extracted |
 | Project: VOUT still with no load (noload_still) | 1 mV | 1.2 uV | ss_cold | extracted |
@@ -96,7 +101,11 @@ core, lean_ea 26561 um2 (about 213 by 125 um). The layout is in `doc/plots/lean_
 
 Planted faults (`tests/faults/`, each a patch that the sign-off applies to a copy): the
 start-up injector on a dangling net must fail startup_ref, MP's gate on VIN must fail
-startup, and M1B and M2B in one n-well must fail LVS; `signoff run` catches all three.
+startup, lean_ota's mirror drawn 1.1 : 1 must fail offset_systematic (a model figure), and
+M1B and M2B in one n-well must fail LVS; `signoff run` catches these four. A fifth, stage 2's
+pull-down mirror slipped to 1:3, is aimed at gain_term and is not caught: it cuts lean_ea's
+gain by 5 to 10 dB, which leaves the gain term 13 times under its row (design notes 10.2).
+It is listed open.
 
 At the corner crossings (`make crossings`, `doc/crossings.md`, outside CI) three more rows
 miss: o1_window -41.8 mV and mirror_window -11.7 mV at fs 70 C 0.8 V, and mp_drive 131 uA
@@ -116,10 +125,16 @@ miss or are not built yet.
 ## 4 Commands
 
     make            netlists and layout, then every bench at tt and signoff's table of results
-    make test       pytest (the trim solver), then signoff run on each configuration in signoff/
+    make test       pytest (the trim solver and the model), then signoff run on each configuration in signoff/
     make layout     build/layout/lean_ea.gds from layout/lean_ea.tcl
     make plot       doc/plots/lean_ea_layout.png from the GDS (klayout)
     make crossings  every bench at every corner crossing, outside CI, into doc/crossings.md
+    make model-records  the model bench at every corner crossing: trim codes, load, line
+                    and noise curves into doc/model-records.md and two plots
+    make dynamics   supply rejection, power-up, load capacitance range and the transient
+                    curves into doc/dynamics.md and its plots
+    make statistics offset before and after trim over 30 samples, quiescent current by
+                    block against temperature, into doc/statistics.md and its plots
 
 `.ci/run` installs what these use (Debian packages, a Python venv with numpy, scipy, pytest
 and matplotlib), checks the EDA tools the machine brings (ngspice, xschem, magic, netgen,
@@ -136,5 +151,6 @@ is 30 minutes, the bound 20); `signoff run signoff/lean.toml` is 9 to 13 minutes
 - The quiescent current's stretch goal, 127 nA against 80 nA (shares in design notes 7.1).
 - At the corner crossings: o1_window and mirror_window at fs 70 C 0.8 V, mp_drive at sf 0 C
   0.8 V (design notes 9.2, 9.3).
-- Not built yet: the Python model and its model row, the datasheet, and the planted fault
-  that moves a model figure.
+- The planted fault stage2_ratio is not caught (design notes 10.2).
+- VIN ripple between 0.7 and 3.8 MHz reaches VOUT amplified by up to 9 dB, and with VIN up
+  before VREF VOUT rises to about 0.5 V (design notes 11; no row bounds either).

@@ -361,3 +361,43 @@ MP carries 131 uA with its gate at 0.15 V at sf 0 C, 0.8 V (row mp_drive, 250 uA
 ### 9.4 Undershoot from no load at the low passives
 
 The undershoot from no load reads 206 mV at ss_cold with the passives low, the worst crossing of the row that is already open (4.9).
+
+## 10 Model
+
+The model (`lean/model.py`) takes its parameters from block runs of the model bench (`benches/model_bench.py`) at the same corner: lean_pass alone with VOUT held at VREF and G swept, lean_ea open loop with lean_iref as its bias, and the whole regulator across load for the agreement row.
+
+### 10.1 lean_ea's open-loop sweeps were 30 times slower under signoff
+
+A dc sweep of VSNS across lean_ea's transfer ran in 5 s by hand and in 2 to 5 min under `signoff sim`. signoff's .spiceinit sets `ngbehavior=hsa`, and in that mode every point of the sweep fell back to dynamic gmin stepping (1578 notes for 800 points), `option itl2=500` or not. lean_ea's gain is near 100 dB, so G crosses the whole load range's gate span within about 10 uV of input. Fix: a halving search with one `op` a step finds the input for each gate level (16 halvings from +-12 mV, 0.4 uV), and a dc sweep of 40 points runs only between the two ends of the span. The bench takes 85 s of block runs and 20 s of regulator transient at tt.
+
+### 10.2 No stage-2 mirror ratio slip cuts the loop gain enough to fail a row
+
+The planned circuit fault was a stage-2 mirror ratio slip that cuts loop gain. Three slips were run on lean_ea open loop (schematic, the bench's dc sweep, VREF 0.7 V), and the planted patch was run through the model bench on the extracted core. The table gives each slip's effect on lean_ea's gain and offset.
+
+| Slip | Corner | Gain | Offset shift | O1 shift |
+|---|---|---|---|---|
+| MDN1, MDN2 on NB3 (pull-down 1:3 for 3:1) | tt | unchanged, about 100 dB | -45 uV | |
+| the same | ss_cold | unchanged | -45 uV | -75 mV |
+| MUP1, MUP2 on NA1 (pull-up 1:3 for 3:1) | ss_cold | O1 gain from 1500 to 830 | +60 uV | +75 mV |
+| MT 40 um for 4 um (tail mirror 10:1 for 1:1) | tt, ss_cold | unchanged | under 2 uV | |
+| MDN slip as planted, extracted | tt / ss_cold / ff_hot | 94.4 to 89.2 / 96.8 to 91.3 / 81.6 to 71.5 dB | | |
+
+Every device of stage 2 runs in weak inversion, where a stage's gain is g_m r_o = V_A / (n U_T) whatever its current, so a ratio slip moves only the balance point of the stage-2 pair (n U_T ln 9, about 75 mV on O1) and, through lean_ota's gain, a few tens of uV of offset. The planted slip raises the model's gain term from 0.005 to 0.010 mV at tt and from 0.019 to 0.062 mV at ff_hot, 13 times under the gain_term row's 0.8 mV. It stays in `signoff run` as a listed miss. The circuit fault that moves a model figure and is caught is a mirror ratio slip one stage earlier: lean_ota's ML2A and ML2B drawn 11 um against 10 um move the offset with no mismatch to -5.5 mV at tt (extracted), which the offset_systematic row (4 mV) fails.
+
+### 10.3 Model noise against the noise bench
+
+lean_ea's input noise referred open loop rises above about 200 Hz as lean_ota's gain falls, which is not VOUT's noise in closed loop. The model fits the white floor and 1/f corner from 10 Hz to the loop's crossover only and rolls the output off there (a single pole at the crossover, read as the unity crossing of O1's gain with Cc1 to an ac ground). At tt it gives 104 uV from 10 Hz to 10 kHz against 124 uV from the noise bench (extracted core). No run split the 20 uV difference by frequency.
+
+## 11 Findings of the datasheet's records
+
+### 11.1 VIN ripple near 1 MHz reaches VOUT amplified
+
+`make dynamics` (psrr.sp) reads a least rejection of -6.3 dB at tt, 10 uA (794 kHz), and -9.0 dB at ff_hot, 200 uA (3.8 MHz): in 5 of 6 cases VOUT's ripple is larger than VIN's in a narrow band between 0.7 and 3.8 MHz, three decades above the loop's crossover. The band moves up with load. No run has split its cause. No row bounds it; the datasheet gives the curve.
+
+### 11.2 VOUT with VIN up and VREF at 0 V
+
+With VIN ramped first and VREF held at 0 V, VOUT rises to about 0.5 V during VIN's ramp (502 mV at tt, 427 mV at ff_hot) and falls back to 0.2 to 47 mV before VREF arrives. No run split the cause; with VREF at 0 V, M1B's well sits at VSS, far below lean_ea's input range, so the loop is not expected to hold VOUT there. VOUT never exceeds 0.7 V, and it settles within 1.2 ms of VREF's arrival. The datasheet states the order of power-up.
+
+### 11.3 5 pF with no load at ss_cold
+
+At 5 pF, no load, ss_cold the loop gain peaks back above 0 dB near 27 kHz, so the stb bench counts three unity crossings and reads -132 deg at the later ones. Measured from -180 deg they are at least 72 deg away, and the iq bench at that point finds VOUT still (1.2 uV peak to peak). The datasheet gives 10 pF as the least load capacitance.
