@@ -26,8 +26,9 @@ def corners(folder):
     runs = folder / "spec" / "model"
     if not runs.is_dir():
         raise ResultError(f"{runs}: no model runs")
-    return sorted((path for path in runs.iterdir() if path.is_dir()),
-                  key=lambda path: (path.name not in SIGN_OFF, path.name))
+    def order(path):
+        return (SIGN_OFF.index(path.name) if path.name in SIGN_OFF else len(SIGN_OFF), path.name)
+    return sorted((path for path in runs.iterdir() if path.is_dir()), key=order)
 
 
 def load_corner(path):

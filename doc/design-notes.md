@@ -356,7 +356,16 @@ The rows o1_window and mirror_window ask each device of lean_ota's output stack 
 
 ### 9.3 MP drive at sf 0 C, 0.8 V
 
-MP carries 131 uA with its gate at 0.15 V at sf 0 C, 0.8 V (row mp_drive, 250 uA), against 261 uA at ss_cold: the kit's lvt PMOS is weakest at sf. The regulator still delivers 200 uA there (load_reg 0.04 mV), with G below 0.15 V. Doubling MP would double the leak sink's standing current (about 146 nA of iq at tt by the shares of 7.1) and G's capacitance. Not fixed; listed.
+MP carries 131 uA with its gate at 0.15 V at sf 0 C, 0.8 V (row mp_drive, 250 uA), against 261 uA at ss_cold: the kit's lvt PMOS is weakest at sf. The regulator still delivers 200 uA there (load_reg 0.04 mV), with G below 0.15 V. Three sizes of MP were tried. The table gives MP alone (kit models, its drive at sf 0 C, 0.8 V with G at 0.15 V and VSD 0.1 V, its leak at tt 27 C with VSG = 0 and VOUT 0.7 V) and, for the size that meets the drive, the whole regulator with the leak replica MPL scaled with it (`signoff sim signoff/lean.toml iq stb step` at tt and ss_cold, lean_ea extracted).
+
+| MP | Drive, sf 0 C | Leak, tt 27 C | Regulator |
+|---|---|---|---|
+| 400/0.45 (built) | 131 uA | 9.8 nA | iq 127 nA, undershoot 27.9 mV, no-load gain margin 16.1 dB, undershoot from no load 199 mV |
+| 400/0.35 | 358 uA | 77 nA | not run: iq near 200 nA, as iq rises by about 1.2 times MP's leak (the 800 um run: 12 nA for 9.9 nA) |
+| 600/0.40 | 307 uA | 35 nA | not run: iq near 157 nA by the same count |
+| 800/0.45, MPL 40 | 261 uA | 19.7 nA | iq 139 nA, undershoot 46.5 mV, no-load gain margin 11.9 dB at ss_cold, undershoot from no load 301 mV at ss_cold |
+
+Only the 800 um device meets the drive inside the iq row, and it doubles G's capacitance, so stage 2 slews G half as fast: the undershoot from no load, a row already open, grows from 199 to 301 mV and the no-load gain margin falls by 4 dB. The drive is not needed for the function (the regulator delivers 200 uA at sf 0 C, 0.8 V with G under 0.15 V), so MP stays at 400 um and the row stays listed.
 
 ### 9.4 Undershoot from no load at the low passives
 
