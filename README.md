@@ -75,7 +75,7 @@ where it falls.
 | Output noise 10 Hz to 10 kHz, stretch (noise) | 150 uV | 134 uV | ff_hot | extracted |
 | Model against transistors, 1 to 200 uA (model) | 1 mV | 0.027 mV | ss_cold | extracted |
 | Project: lean_ea's offset with no mismatch, model (offset_systematic) | 4 mV | 0.48 mV | ff_hot | extracted |
-| Project: the model's gain term, 1 to 200 uA (gain_term) | 0.8 mV | 0.019 mV | ff_hot | extracted |
+| Project: the model's gain term, 1 to 200 uA (gain_term) | 0.8 mV | 0.020 mV | ff_hot | extracted |
 | Project: phase margin with no load (pm_noload) | 45 deg | 74.0 deg | ff_hot | extracted |
 | Project: gain margin, 0 / 1 uA / 200 uA (gm_loop) | 6 dB | 16.1 dB | ss_cold, no load | extracted |
 | Project: VOUT still with no load (noload_still) | 1 mV | 1.2 uV | ss_cold | extracted |

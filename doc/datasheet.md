@@ -37,9 +37,9 @@ The table gives each pin and what it needs from the chip around LEAN.
 |---|---|---|---|
 | VIN | supply | input, 0.8 to 1.0 V | decoupled at the chip level as any supply; no capacitor is needed at VOUT |
 | VSS | supply | ground | |
-| VREF | input | reference, the output's target | source impedance up to 1 MOhm (a picoampere reference). The pin draws 0.08 pA at tt, 0.02 pA at ss_cold and 7.2 pA at ff_hot (M1B's well junction, vref bench, extracted), 7.2 uV of error through 1 MOhm at ff_hot |
+| VREF | input | reference, the output's target | source impedance up to 1 MOhm (a picoampere reference). The pin draws 0.08 pA at tt, 0.02 pA at ss_cold and 7.2 pA at ff_hot (vref bench, `signoff sim records/dynamics.toml vref`, extracted), which is 7.2 uV of error through 1 MOhm |
 | VOUT | output | regulated output, VREF | 10 to 200 pF to VSS including the load's own capacitance (section 7) |
-| VSNS | input | the loop's sense input, M2B's well | tie to VOUT at the load. It draws only junction leakage, like VREF |
+| VSNS | input | the loop's sense input, M2B's n-well | tie to VOUT at the load |
 | TRIM4..TRIM0 | input | trim code, 5-bit two's complement, TRIM4 the sign | static CMOS levels, each driven to VIN or VSS. A pin left between the rails draws shoot-through current in its bit inverter. All zeros is untrimmed |
 
 Code v (-16 to +15) moves VOUT by +2v mV. The production trim solver (`lean/trim.py`) picks
@@ -126,9 +126,9 @@ The table gives the model's load and line terms with the transistor rows beside 
 
 | Corner | Load term, 1 to 200 uA (model) | Load regulation (extracted) | Line term, 0.8 to 1.0 V (model) | Line regulation (extracted) | Unit |
 |---|---|---|---|---|---|
-| tt | 0.005 | 0.013 | 0.085 | 0.076 | mV |
+| tt | 0.006 | 0.013 | 0.085 | 0.076 | mV |
 | ss_cold | 0.004 | 0.015 | 0.116 | 0.109 | mV |
-| ff_hot | 0.019 | 0.029 | 0.058 | 0.048 | mV |
+| ff_hot | 0.020 | 0.029 | 0.058 | 0.048 | mV |
 
 The transistor bench reads VOUT over levels of 0.8 ms each, while the model's load term is the
 DC change. The model bench compares the two at eight loads, within 0.03 mV at every corner.
@@ -258,16 +258,17 @@ VREF and at VREF + 5 mV (G(I), g_mP, g_out), lean_ea open loop with lean_iref as
 f_u as the unity crossing of O1's gain with Cc1 to an ac ground, and S_w and f_c fitted to
 its input noise from 10 Hz to f_u).
 
-The table gives the fitted parameters at the sign-off corners (model bench, extracted).
+The table gives the fitted parameters at the sign-off corners (model bench, `make
+model-records`, extracted).
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | Offset V_os, code 0, 10 uA | -0.067 | +0.089 | -0.477 | mV |
 | Trim step V_step | 1.96 | 1.78 | 2.26 | mV |
-| lean_ea gain A_ea, fitted over the load range | 94.4 | 96.8 | 81.6 | dB |
-| DC loop gain, 1 uA / 200 uA | 112.5 / 121.4 | 109.8 / 106.0 | 78.5 / 114.7 | dB |
+| lean_ea gain A_ea, fitted over the load range | 94.2 | 96.8 | 81.4 | dB |
+| DC loop gain, 1 uA / 200 uA | 113.1 / 121.4 | 109.7 / 105.7 | 78.4 / 116.5 | dB |
 | g_mP at 1 uA / 200 uA | 25 / 2670 | 26 / 2640 | 101 / 2480 | uS |
-| Load term, 1 to 200 uA | 0.005 | 0.004 | 0.019 | mV |
+| Load term, 1 to 200 uA | 0.006 | 0.004 | 0.020 | mV |
 | Line term, 0.8 to 1.0 V | 0.085 | 0.116 | 0.058 | mV |
 | Crossover f_u | 1.05 | 0.73 | 1.45 | kHz |
 | Output noise, 10 Hz to 10 kHz | 104 | 100 | 108 | uVrms |
@@ -281,6 +282,8 @@ fails offset_systematic. The planted stage-2 mirror slip stage2_ratio cuts A_ea 
 but fails no row, and is listed open (design notes 10.2). `make model-records` runs the model
 bench at all 17 corners of the crossing record and writes VOUT - VREF over every trim code,
 the load and line curves and the noise spectrum into the model record, with the plot below.
+Over those corners the agreement is 0.043 mV at worst (sf, 70 C, 0.8 V), V_os 0.97 mV (fs,
+70 C, 0.8 V) and the load term 0.020 mV (ff_hot).
 
 ![Trim codes and noise, model](plots/model_trim_noise.png)
 

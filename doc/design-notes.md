@@ -377,7 +377,7 @@ The model (`lean/model.py`) takes its parameters from block runs of the model be
 
 ### 10.1 lean_ea's open-loop sweeps were 30 times slower under signoff
 
-A dc sweep of VSNS across lean_ea's transfer ran in 5 s by hand and in 2 to 5 min under `signoff sim`. signoff's .spiceinit sets `ngbehavior=hsa`, and in that mode every point of the sweep fell back to dynamic gmin stepping (1578 notes for 800 points), `option itl2=500` or not. lean_ea's gain is near 100 dB, so G crosses the whole load range's gate span within about 10 uV of input. Fix: a halving search with one `op` a step finds the input for each gate level (16 halvings from +-12 mV, 0.4 uV), and a dc sweep of 40 points runs only between the two ends of the span. The bench takes 85 s of block runs and 20 s of regulator transient at tt.
+A dc sweep of VSNS across lean_ea's transfer ran in 5 s by hand and in 2 to 5 min under `signoff sim`. signoff's .spiceinit sets `ngbehavior=hsa`, and in that mode every point of the sweep fell back to dynamic gmin stepping (1578 notes for 800 points), `option itl2=500` or not. lean_ea's gain is near 100 dB, so G crosses the whole load range's gate span within about 10 uV of input. Fix: a halving search with one `op` a step finds the input for each gate level (16 halvings from +-12 mV, 0.4 uV), and a dc sweep of 40 points runs only between the two ends of the span. The bench takes about 75 s of block runs and 20 s of regulator transient at tt, with seven runs sharing the machine (`make model-records`).
 
 ### 10.2 No stage-2 mirror ratio slip cuts the loop gain enough to fail a row
 
