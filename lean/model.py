@@ -41,12 +41,6 @@ class Blocks:
         gate, amplifier_input = monotonic(gate, amplifier_input, self.gate_span(vin), f"lean_ea at {vin} V")
         self.amplifiers[vin] = (gate, amplifier_input)
 
-    def amplifier_input(self, gate, vin):
-        """VSNS - VREF at which lean_ea's output sits at the gate level."""
-        if vin not in self.amplifiers:
-            raise ResultError(f"no lean_ea result at VIN {vin} V")
-        return float(np.interp(gate, *self.amplifiers[vin]))
-
     def save(self, path):
         def plain(value):
             if isinstance(value, np.ndarray):
@@ -197,12 +191,6 @@ def monotonic(gate, amplifier_input, span, source):
     if np.any(np.diff(gate) <= 0) or np.any(np.diff(amplifier_input) <= 0):
         raise ResultError(f"{source}: the output does not rise steadily with the input")
     return gate, amplifier_input
-
-
-def input_at(gate, amplifier_input, level, margin=0.02):
-    """Input at one gate level, from a sweep that spans it."""
-    gate, amplifier_input = monotonic(gate, amplifier_input, (level - margin, level + margin), "lean_ea")
-    return float(np.interp(level, gate, amplifier_input))
 
 
 # ---- fitting -----------------------------------------------------------------------------

@@ -54,7 +54,7 @@ numbers.
 
 Worst figure over the sign-off's corners tt (0.9 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot
 (1.0 V, 70 C), VREF 0.7 V and 50 pF unless the row says otherwise. Run: `.ci/run` (`signoff
-run signoff/lean.toml`) in a fresh clone at commit c4c72ce. "Extracted" is lean_ea from its
+run signoff/lean.toml`) in a fresh clone at commit a047568. "Extracted" is lean_ea from its
 layout (capacitance) with lean_iref and lean_pass from their schematics; "schematic" is a
 block alone from its schematic. The table gives each row, its limit, the worst figure and
 where it falls.
@@ -119,8 +119,8 @@ rows locked in `signoff/lean.limits.toml` and `signoff/corners.limits.toml` (cop
 specification's lock) and the project's own rows in `signoff/lean.toml` and
 `signoff/lean_ea.toml`. Only a last line SIGNOFF PASS is signed off. lean_ea's configuration
 (DRC, LVS, extraction, trim step, the one-well fault) ends SIGNOFF PASS. The regulator's
-configuration ends SIGNOFF OPEN: it is not signed off, because the rows in `signoff/pending`
-miss or are not built yet.
+configuration ends SIGNOFF OPEN: it is not signed off, because the row undershoot_noload and
+the planted case stage2_ratio in `signoff/pending` miss.
 
 ## 4 Commands
 
@@ -138,9 +138,10 @@ miss or are not built yet.
 
 `.ci/run` installs what these use (Debian packages, a Python venv with numpy, scipy, pytest
 and matplotlib), checks the EDA tools the machine brings (ngspice, xschem, magic, netgen,
-klayout, signoff) and runs `make test`. A whole CI run (`.ci/run` in a fresh clone, empty HOME) took
-10 min 32 s and 14 min 35 s on 8 cores over two runs at commits c4c72ce and 68587bf (the aim
-is 30 minutes, the bound 20); `signoff run signoff/lean.toml` is 9 to 13 minutes of it.
+klayout, signoff) and runs `make test`. A whole CI run (`.ci/run` in a fresh clone, empty
+HOME, 8 cores) took 16 min 53 s at commit a047568, with the model bench and five planted
+faults; `signoff run signoff/lean.toml` is 15 minutes of it (694 s of rows, 227 s of faults).
+The bound is 20 minutes.
 
 ## 5 Open items
 

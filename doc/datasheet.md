@@ -26,8 +26,7 @@ layout (capacitance only) and lean_iref and lean_pass from their schematics. "Sc
 block alone from its schematic. "Model" is the behavioural model of section 13, fitted from
 block runs at the same corner. The sign-off corners are tt (0.9 V, 27 C), ss_cold (ss, 0.8 V,
 0 C, passives high) and ff_hot (ff, 1.0 V, 70 C, passives low). The sign-off run is `signoff
-run signoff/lean.toml` inside `.ci/run` at commit 4630ec2; the circuit, layout and benches
-that these figures come from are unchanged since.
+run signoff/lean.toml` inside `.ci/run` at commit a047568.
 
 ## 2 Pins
 
