@@ -219,6 +219,10 @@ def main():
         if abs(found[name] - guess) > 0.999 * SEARCH_SPAN:
             sys.exit(f"model_bench: lean_ea's output never reaches its level within "
                      f"{SEARCH_SPAN * 1e3:g} mV of {guess * 1e3:g} mV ({name})")
+    # G at the input found for rest must land near the rest level, or ac and noise are not at rest
+    if abs(found["gate_rest"] - gate_rest) > 0.05:
+        sys.exit(f"model_bench: lean_ea's small-signal point sits at G = {found['gate_rest']:.3f} V, "
+                 f"not near its rest level {gate_rest:.3f} V")
     table = results.read_table(sub / "ea.txt", ["gate", "input"])
     blocks.add_ea(vdd, table["gate"], table["input"])
     blocks.trim = {0: found["input_rest"], **{code: found[f"input_code_{code + 16}"] for code in TRIM_CODES}}
