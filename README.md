@@ -149,9 +149,11 @@ The bound is 20 minutes.
 
 - The undershoot on a load step from no load, 199 mV against 80 mV (236 mV at VREF 0.4 V;
   three recorded attempts, design notes 4.9): with no load stage 2's tail is a few nA.
-- The quiescent current's stretch goal, 127 nA against 80 nA (shares in design notes 7.1).
-- At the corner crossings: o1_window and mirror_window at fs 70 C 0.8 V, mp_drive at sf 0 C
-  0.8 V (design notes 9.2, 9.3).
-- The planted fault stage2_ratio is not caught (design notes 10.2).
+- The quiescent current's stretch goal, 127 nA against 80 nA (shares in design notes 7.1;
+  three recorded attempts on IMIN and the leak sink reach 92 nA at best, 7.2).
+- At the corner crossings: o1_window and mirror_window at fs and sf 70 C 0.8 V, mp_drive at
+  sf 0 C 0.8 V, each with three recorded attempts (design notes 9.2, 9.3). The windows need a
+  change of the drawn lean_ota and of stage 2's reference.
+- The planted fault stage2_ratio is not caught; three slips are recorded (design notes 10.2).
 - VIN ripple between 0.7 and 3.8 MHz reaches VOUT amplified by up to 9 dB, and with VIN up
   before VREF VOUT rises to about 0.5 V (design notes 11; no row bounds either).

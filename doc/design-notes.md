@@ -280,6 +280,19 @@ Each block's share of the quiescent current was measured once, from the iq bench
 
 The shares add to the total. The leak sink costs 18.6 nA at tt because its replica sits at a larger VSD than MP does there; a smaller sink ratio would give back part of the windup at 70 C.
 
+### 7.2 Attempts at the 80 nA stretch goal
+
+Three attempts cut the two shares of lean_pass, which is schematic only, so lean_ea's layout stands. Each was run through the iq, stb and step benches at tt, ss_cold and ff_hot (`signoff sim signoff/lean.toml iq stb step`, lean_ea extracted). The table gives what each did to the rows that move.
+
+| Attempt | iq at tt | Gain margin, no load, ss_cold | Undershoot from no load, ss_cold | Overshoot, worst |
+|---|---|---|---|---|
+| built: IMIN 12/4, leak sink 20 copies | 127 nA | 16.1 dB | 199 mV | 34.5 mV |
+| IMIN 6/4 | 104 nA | 9.8 dB | 248 mV | 34.6 mV |
+| IMIN 6/4, leak sink 10 copies | 92 nA | 9.7 dB | 248 mV | 41.1 mV |
+| IMIN 4/4 | 95 nA | 5.7 dB, under the 6 dB row | 282 mV | 34.6 mV |
+
+IMIN is MP's floor at no load, so each cut lowers g_mP there and with it the no-load gain margin, and stage 2 has less current to slew G from rest. None reaches 80 nA; the closest, 92 nA, leaves the open undershoot row 49 mV worse and the gain margin at 9.7 dB. With the leak sink halved, VOUT still regulates at ff_hot (0.46 mV from VREF) while 3.5 uA of MP's leak flows. The rest of the gap lies in stage 2 (33 nA) and lean_ota (14 nA), inside the drawn block. The design keeps IMIN 12/4 and 20 copies, and the stretch row stays listed.
+
 ## 8 Layout of lean_ea
 
 The notes of this section come from the two drawings of lean_ea (`layout/lean_ea.tcl`, run by `make layout`): the first drawing of the first-cut leaves, and the redrawing for the repaired leaves that is committed now. Each was judged by `signoff run signoff/lean_ea.toml` (DRC, LVS, the one-well fault and the trim step row on the extracted core).
@@ -352,7 +365,18 @@ Above 200 nA the current is MP's leak at VSG = 0 (lvt 400/0.45), which the leak 
 
 ### 9.2 Cascode windows at 0.8 V and 70 C
 
-The rows o1_window and mirror_window ask each device of lean_ota's output stack for 4 U_T + 30 mV (148 mV at 70 C). At 0.8 V the stack from VIN to FN is ML2, MLC2, O1, MC1: four such margins take 592 mV of the 800. o1_window reads -41.8 mV at fs 70 C (MLC2's VSD 106 mV: O1 stands about 55 mV above its rest at ff and ss 70 C, because MP's 12 uA leak holds G 61 mV under VIN and stage 2's pull-up needs that drive), -31 mV at sf 70 C (MC1's VDS 117 mV) and -3.2 mV at fs 0 C; mirror_window reads -11.7 mV at fs 70 C (ML1's VSD 137 mV). Moving VCP or O1's rest trades one side for the other: at sf 70 C, X2 - FN is 291 mV against 296 needed for both. Each device still has more than 3.5 U_T, and reg, line and load hold at these crossings. Not fixed; listed.
+The rows o1_window and mirror_window ask each device of lean_ota's output stack for 4 U_T + 30 mV (148 mV at 70 C). At 0.8 V the stack from VIN to FN is ML2, MLC2, O1, MC1: four such margins take 592 mV of the 800. o1_window reads -41.8 mV at fs 70 C (MLC2's VSD 106 mV: O1 stands about 55 mV above its rest at ff and ss 70 C, because MP's 12 uA leak holds G 61 mV under VIN and stage 2's pull-up needs that drive), -31 mV at sf 70 C (MC1's VDS 117 mV) and -3.2 mV at fs 0 C; mirror_window reads -11.7 mV at fs 70 C (ML1's VSD 137 mV). Moving VCP or O1's rest trades one side for the other: at sf 70 C, X2 - FN is 291 mV against 296 needed for both. Each device still has more than 3.5 U_T, and reg, line and load hold at these crossings.
+
+The levels behind the misses were read with the op bench at the failing crossings (extracted core, VREF 0.4 V). At fs 70 C, 0.8 V: X1 663 mV, X2 549 mV, O1 443 mV, FN 211 mV, so ML2 has 103 mV to spare, MC1 83 mV and FN 63 mV, while MLC2 is 42 mV short. At sf 70 C, 0.8 V: X2 517 mV, O1 343 mV, FN 226 mV, so MC1 is 31 mV short while MLC2 has 26 mV and ML1 130 mV to spare. The stack as a whole has room. O1 follows VBN through stage 2's pair, and it sits high against X2 at fs and low against FN at sf. Three attempts moved VCP and VCN in lean_iref (schematic only, so lean_ea's layout stands); each was run through the op bench at fs and sf at 70 C, fs 0 C, ss_cold, ff_hot and tt (`signoff sim records/crossings.toml op`). The table gives the least margin of each window row over those corners.
+
+| Attempt | VCP / VCN at fs 70 C | o1_window | mirror_window | fold_window |
+|---|---|---|---|---|
+| built | 589 / 533 mV | -41.8 mV (fs 70 C) | -11.7 mV (fs 70 C) | 26.4 mV (ss_cold) |
+| MQB0 4 times wider: VCP up 58 mV | 647 / 533 mV | -32.0 mV (sf 70 C) | -15.1 mV (fs 70 C) | 24.8 mV (fs 0 C) |
+| VCN stack 2 of 5 units long: VCN down 55 mV | 589 / 478 mV | -42.2 mV (fs 70 C) | -12.5 mV (fs 70 C) | -9.7 mV (fs 0 C) |
+| both, VCN stack 3 of 5 units long | 647 / 500 mV | -7.6 mV (sf 70 C) | -15.5 mV (fs 70 C) | 4.5 mV (fs 0 C) |
+
+Raising VCP mends MLC2 at fs 70 C but moves X1 by 3 mV for 58 mV: X1 cannot rise above ND, so ML1's VSD cannot exceed ML's own VSG, and X1 stops 133 mV under VIN against the 148 mV that the mirror row asks for (ND itself was not probed). Lowering VCN mends MC1 at sf 70 C but takes the fold margin at 0 C below zero. No setting of VCP and VCN meets all three rows. The mirror row needs ML's VSG raised (a narrower or longer ML in lean_ota), which changes the drawn block, and O1's rest needs a reference that tracks the PMOS side. Both are left for a change of lean_ota and lean_stage2 with its own review; the rows stay listed.
 
 ### 9.3 MP drive at sf 0 C, 0.8 V
 
