@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lean import model, results
+from lean import model, results, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,11 +23,6 @@ SEARCH_STEPS  = 16                     # halvings: 24 mV / 2^16 = 0.4 uV
 SWEEP_POINTS  = 40                     # lean_ea transfer across the load range
 LOADS         = (1e-6, 3e-6, 10e-6, 30e-6, 60e-6, 100e-6, 150e-6, 200e-6)
 PIN_BITS      = (4, 3, 2, 1, 0)
-
-
-def bits(code):
-    word = code & 0x1F
-    return [(word >> bit) & 1 for bit in PIN_BITS]
 
 
 def header(name):
@@ -89,7 +84,7 @@ def pass_deck(vin, vref, conductance):
 # ---- lean_ea open loop: the input that puts its output at a gate level ------------------
 def search(name, code, vin, level, guess):
     """Halving search on VSNS - VREF for G = level; prints NAME as the input found."""
-    lines = [f"alter VT{bit} dc = {state * vin:g}" for bit, state in zip(PIN_BITS, bits(code))]
+    lines = [f"alter VT{bit} dc = {state * vin:g}" for bit, state in zip(PIN_BITS, trim.bits(code))]
     return lines + [
         f"let low = {guess - SEARCH_SPAN:.6g}",
         f"let high = {guess + SEARCH_SPAN:.6g}",

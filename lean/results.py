@@ -45,7 +45,7 @@ def read_table(path, columns):
 
 
 def read_figures(text, names, source="log"):
-    """Figures printed as 'name = number'; every name must be there once and finite."""
+    """Figures printed as 'name = number'; each name's first printing counts, and must be finite."""
     found = {}
     for name, value in FIGURE.findall(text):
         name = name.lower()
