@@ -61,9 +61,11 @@ sim: netlist layout $(STAMP)
 
 # ---- crossings: outside CI, results recorded in doc/crossings.md, misses too ----
 CROSSING_BENCHES := iref_op op pass iq reg line load step stb linestep
-# every corner of the lock and of the record, by name
-CROSSING_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {print $$2; c = 0}' \
-  signoff/corners.limits.toml records/crossings.toml | paste -sd, -)
+# corner names of the configurations given, comma-separated
+corner_names = $(shell awk -F'"' '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {print $$2; c = 0}' \
+  $(1) | paste -sd, -)
+# every corner of the lock and of the record
+CROSSING_CORNERS := $(call corner_names,signoff/corners.limits.toml records/crossings.toml)
 
 crossings: netlist layout $(STAMP)
 	@mkdir -p build
@@ -143,8 +145,7 @@ model-records: netlist layout $(STAMP)
 .PHONY: statistics
 STATISTICS := records/statistics.toml
 # the record's own corners, by name
-STATISTICS_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {print $$2; c = 0}' \
-  $(STATISTICS) | paste -sd, -)
+STATISTICS_CORNERS := $(call corner_names,$(STATISTICS))
 
 # A run that misses a row still writes its figures, so each exit status goes into the record;
 # the plot script stops when a run left no figures.
