@@ -231,5 +231,5 @@ corners, no mismatch). Its faults and what was done:
    * - S7
      - The proposed netlists were hand-edited after export; stage 2 had no schematic.
      - Process
-     - lean_ota.sch edited, lean_stage2.sch typed out by xschem/lean_stage2.py.
+     - lean_ota.sch edited, lean_stage2.sch drawn in xschem.
      - ``make netlist``.

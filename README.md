@@ -31,10 +31,9 @@ The regulator is three blocks under `spice/lean_ldo.spice`; lean_ea holds three 
  VSS ────────────────────────────────────────────────────────────────────────────┘
 ```
 
-Cells: `xschem/lean_iref.sch`, `lean_ota.sch`, `lean_pass.sch` (drawn in xschem) and
-`lean_trim.sch`, `lean_stage2.sch` (typed out by `xschem/lean_trim.py` and
-`xschem/lean_stage2.py`, committed beside their output); the reasons for the sizes stand
-beside the devices. Above them `spice/lean_ea.spice` and `spice/lean_ldo.spice`. Benches are
+Cells: `xschem/lean_iref.sch`, `lean_ota.sch`, `lean_pass.sch`, `lean_trim.sch` and
+`lean_stage2.sch`, drawn in xschem; the reasons for the sizes stand beside the devices.
+Above them `spice/lean_ea.spice` and `spice/lean_ldo.spice`. Benches are
 plain ngspice decks in `benches/`; the trim solver is `lean/trim.py` and the behavioural
 model `lean/model.py`, fitted by the model bench (`benches/model_bench.py`) from block runs at
 each corner. The datasheet (`doc/datasheet.md`) gives the characteristics over the corners,
