@@ -434,3 +434,22 @@ With VIN ramped first and VREF held at 0 V, VOUT rises to about 0.5 V during VIN
 ### 11.3 5 pF with no load at ss_cold
 
 At 5 pF, no load, ss_cold the loop gain peaks back above 0 dB near 27 kHz, so the stb bench counts three unity crossings and reads -132 deg at the later ones. Measured from -180 deg they are at least 72 deg away, and the iq bench at that point finds VOUT still (1.2 uV peak to peak). The datasheet gives 10 pF as the least load capacitance.
+
+## 12 Leaf schematics drawn by hand
+
+### 12.1 lean_stage2 and lean_trim redrawn with wires (R12)
+
+The first lean_stage2.sch and lean_trim.sch were typed out by Python scripts as devices on a grid with a label on every pin, and the circuit could not be read from the sheet. Both are now drawn in xschem with wires along the current's path and labels only on ports and on nets that cross the sheet. The netlists that `make netlist` writes from the drawn sheets were compared with those of the typed-out sheets at 86991ff (in `old/` below): continuation lines joined, the `.subckt` line and the device lines kept, spaces squeezed, the lines sorted. The sorted lists are equal, 21 devices for lean_stage2 and 76 for lean_trim, once the bus instances of lean_trim are renamed back. The 19 diode units MD0 to MD18 are drawn as MD[0:18] (netlisted XMD[0] to XMD[18]) and the units of bits 1 to 4 as MU1[0:1], MU2[0:3], MU3[0:7] and MU4[0:15] (XMU4[15] for XMU4_15). MU0_0, MUF_0 and every other device keep their names, and the internal nets keep theirs through wire labels.
+
+```
+norm() {
+  awk '/^\+/ { line = line " " substr($0, 2); next } { if (line != "") print line; line = $0 } END { print line }' "$1" |
+    grep -E '^(\.subckt|X)' | tr -s ' ' |
+    sed -E 's/^XMU([1-4])\[([0-9]+)\] /XMU\1_\2 /; s/^XMD\[([0-9]+)\] /XMD\1 /' | sort
+}
+for cell in lean_stage2 lean_trim; do diff <(norm old/$cell.spice) <(norm build/xschem/$cell.spice) && echo "$cell: equal"; done
+```
+
+### 12.2 The same devices in another order moved the trim step figures
+
+The first drawn sheets held the same devices grouped in another order, and the trim step bench at tt moved offset0_mv from -0.0565 to -0.0666 mV and step_min_mv from 1.9468 to 1.9483 mV (the regulation error and mean step did not move). Cause: xschem writes the instances in the order of the file, and ngspice numbers the nodes, and so orders its matrix, after the order of the devices. The 34 ms transient does not repeat to these digits across such a change, while renaming the devices alone moved nothing. Fix: the instances stand in the files in the typed-out order (bus instances counting up), so the netlists are the old ones line for line apart from the names above. `signoff sim signoff/lean.toml reg trimstep --corner tt --schematic` then prints the same figures as before (step 1.9642 mV, regulation error 0.0672 and 0.0808 mV), and `signoff extract signoff/lean_ea.toml lean_ea` matches the layout uniquely.
