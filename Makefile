@@ -52,12 +52,27 @@ plot: build/layout/lean_ea.gds
 BENCHES = $(shell awk '/^\[\[bench\]\]/ { bench = 1; next } bench && /^name *=/ { gsub(/"/, "", $$3); print $$3; bench = 0 }' $(CONFIG))
 JOBS ?= 4
 
+# signoff sim exits 1 when a row misses, as the rows listed in signoff/pending do at tt, so
+# its status alone cannot tell a miss from a bench that gave no value. make succeeds when
+# every row was measured (met or missed) and fails on any other outcome.
 sim: netlist layout $(STAMP)
 	@test -f $(CONFIG) || { echo "make: $(CONFIG) is missing: no benches to run (it lists the [[bench]] entries)" >&2; exit 1; }
 	@test -n "$(BENCHES)" || { echo "make: $(CONFIG) lists no [[bench]]" >&2; exit 1; }
-	$(WITH_VENV) signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim > build/sim.log 2>&1 \
-	  || { tail -20 build/sim.log >&2; echo "make: signoff sim failed (build/sim.log)" >&2; exit 1; }
-	cat build/sim/spec/table.md
+	@rm -rf build/sim; status=0; \
+	$(WITH_VENV) signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim > build/sim.log 2>&1 || status=$$?; \
+	test -s build/sim/spec/table.md && grep -q '^row ' build/sim.log \
+	  || { tail -20 build/sim.log >&2; echo "make: signoff sim wrote no table (exit status $$status, build/sim.log)" >&2; exit 1; }; \
+	cat build/sim/spec/table.md; echo; \
+	unmeasured=$$(grep '^row ' build/sim.log | grep -v -E '^row [^,]+, (met|missed) ' || true); \
+	if [ -n "$$unmeasured" ]; then echo "$$unmeasured" >&2; \
+	  echo "make: rows above were not measured (build/sim.log)" >&2; exit 1; fi; \
+	if [ $$status -ne 0 ] && [ $$status -ne 1 ]; then tail -20 build/sim.log >&2; \
+	  echo "make: signoff sim exit status $$status (build/sim.log)" >&2; exit 1; fi; \
+	missed=$$(grep -E '^row [^,]+, missed ' build/sim.log | sed -E 's/^row ([^,]+),.*/\1/' | paste -sd' ' -); \
+	if [ -n "$$missed" ]; then echo "Missed at tt: $$missed (signoff/pending lists the open rows)"; \
+	elif [ $$status -ne 0 ]; then tail -20 build/sim.log >&2; \
+	  echo "make: signoff sim exit status $$status with no row missed (build/sim.log)" >&2; exit 1; \
+	else echo "Every row met at tt"; fi
 
 # ---- crossings: outside CI, results recorded in doc/crossings.md, misses too ----
 CROSSING_BENCHES := iref_op op pass iq reg line load step stb linestep
