@@ -38,7 +38,7 @@ N 120 30 120 60 {lab=S}
 C {lab_pin.sym} 120 60 3 0 {name=lMT0_D sig_type=std_logic lab=S}
 N 120 0 160 0 {lab=VIN}
 C {lab_pin.sym} 160 0 0 1 {name=lMT0_B sig_type=std_logic lab=VIN}
-T {tail: 4 x lvt 8/10 on VBP (9.4 nA at tt); lean_trim's leg is 4 of these in series} 160 45 0 0 0.2 0.2 {}
+T {tail: 2 x lvt 8/10 on VBP (4.7 nA at tt); lean_trim's leg is 8 of these in series} 160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MT1
 L=10
 W=8
@@ -61,54 +61,10 @@ N 540 30 540 60 {lab=S}
 C {lab_pin.sym} 540 60 3 0 {name=lMT1_D sig_type=std_logic lab=S}
 N 540 0 580 0 {lab=VIN}
 C {lab_pin.sym} 580 0 0 1 {name=lMT1_B sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 0 0 0 {name=MT2
-L=10
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 960 -30 960 -60 {lab=VIN}
-C {lab_pin.sym} 960 -60 1 0 {name=lMT2_S sig_type=std_logic lab=VIN}
-N 920 0 880 0 {lab=VBP}
-C {lab_pin.sym} 880 0 0 0 {name=lMT2_G sig_type=std_logic lab=VBP}
-N 960 30 960 60 {lab=S}
-C {lab_pin.sym} 960 60 3 0 {name=lMT2_D sig_type=std_logic lab=S}
-N 960 0 1000 0 {lab=VIN}
-C {lab_pin.sym} 1000 0 0 1 {name=lMT2_B sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MT3
-L=10
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1380 -30 1380 -60 {lab=VIN}
-C {lab_pin.sym} 1380 -60 1 0 {name=lMT3_S sig_type=std_logic lab=VIN}
-N 1340 0 1300 0 {lab=VBP}
-C {lab_pin.sym} 1300 0 0 0 {name=lMT3_G sig_type=std_logic lab=VBP}
-N 1380 30 1380 60 {lab=S}
-C {lab_pin.sym} 1380 60 3 0 {name=lMT3_D sig_type=std_logic lab=S}
-N 1380 0 1420 0 {lab=VIN}
-C {lab_pin.sym} 1420 0 0 1 {name=lMT3_B sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 100 260 0 0 {name=M1B
 L=1
-W=800
-nf=40
+W=400
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,11 +83,11 @@ N 120 290 120 320 {lab=FN}
 C {lab_pin.sym} 120 320 3 0 {name=lM1B_D sig_type=std_logic lab=FN}
 N 120 260 160 260 {lab=INP}
 C {lab_pin.sym} 160 260 0 1 {name=lM1B_B sig_type=std_logic lab=INP}
-T {input, well on INP (VREF): W/L 800 puts S at 0.45..0.65 V with gates on VSS; 800 um2, the pair's share of the offset 1.2 mV sigma} 160 305 0 0 0.2 0.2 {}
+T {input, well on INP (VREF): W/L 400 at half the tail keeps S at 0.45..0.65 V with gates on VSS; 400 um2, the pair's share of the offset 1.6 mV sigma} 160 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=M2B
 L=1
-W=800
-nf=40
+W=400
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -153,7 +109,7 @@ C {lab_pin.sym} 580 260 0 1 {name=lM2B_B sig_type=std_logic lab=INN}
 T {input, well on INN (VSNS), own n-well; same as M1B} 580 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 260 0 0 {name=MN1A
 L=20
-W=14
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,10 +129,10 @@ N 960 290 960 320 {lab=n1}
 C {lab_pin.sym} 960 320 3 0 {name=lMN1A_S sig_type=std_logic lab=n1}
 N 960 260 1000 260 {lab=VSS}
 C {lab_pin.sym} 1000 260 0 1 {name=lMN1A_B sig_type=std_logic lab=VSS}
-T {fold sink, 2 x 14/20 in series (6.3 nA at tt): the cascode branch carries about I_T/4, so the mirror's share of the offset stays small} 1000 305 0 0 0.2 0.2 {}
+T {fold sink, 2 x 7/20 in series (3.4 nA at tt): the cascode branch carries about I_T/4, so the mirror's share of the offset stays small} 1000 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 260 0 0 {name=MN1B
 L=20
-W=14
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -198,7 +154,7 @@ N 1380 260 1420 260 {lab=VSS}
 C {lab_pin.sym} 1420 260 0 1 {name=lMN1B_B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 520 0 0 {name=MN2A
 L=20
-W=14
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -221,7 +177,7 @@ C {lab_pin.sym} 160 520 0 1 {name=lMN2A_B sig_type=std_logic lab=VSS}
 T {fold sink, as MN1A/MN1B} 160 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MN2B
 L=20
-W=14
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -243,7 +199,7 @@ N 540 520 580 520 {lab=VSS}
 C {lab_pin.sym} 580 520 0 1 {name=lMN2B_B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 520 0 0 {name=MC1
 L=1
-W=1.5
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -266,7 +222,7 @@ C {lab_pin.sym} 1000 520 0 1 {name=lMC1_B sig_type=std_logic lab=VSS}
 T {cascode on VCN, narrow: FN low enough that O1 keeps 4 U_T above it at ff 70 C} 1000 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 520 0 0 {name=MC2
 L=1
-W=1.5
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -289,7 +245,7 @@ C {lab_pin.sym} 1420 520 0 1 {name=lMC2_B sig_type=std_logic lab=VSS}
 T {cascode unit, mirror diode side} 1420 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 780 0 0 {name=ML1A
 L=20
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -309,10 +265,10 @@ N 120 810 120 840 {lab=m1}
 C {lab_pin.sym} 120 840 3 0 {name=lML1A_D sig_type=std_logic lab=m1}
 N 120 780 160 780 {lab=VIN}
 C {lab_pin.sym} 160 780 0 1 {name=lML1A_B sig_type=std_logic lab=VIN}
-T {mirror diode, two 10/20 in series: 400 um2 for matching, VSG high enough to hold ML and MLC saturated at ff 70 C} 160 825 0 0 0.2 0.2 {}
+T {mirror diode, two 5/20 in series: current density as before, VSG high enough to hold ML and MLC saturated at ff 70 C} 160 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 780 0 0 {name=ML1B
 L=20
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -335,7 +291,7 @@ C {lab_pin.sym} 580 780 0 1 {name=lML1B_B sig_type=std_logic lab=VIN}
 T {lower half of the diode stack} 580 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 780 0 0 {name=ML2A
 L=20
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -358,7 +314,7 @@ C {lab_pin.sym} 1000 780 0 1 {name=lML2A_B sig_type=std_logic lab=VIN}
 T {mirror output, as ML1A/ML1B} 1000 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 780 0 0 {name=ML2B
 L=20
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -380,7 +336,7 @@ N 1380 780 1420 780 {lab=VIN}
 C {lab_pin.sym} 1420 780 0 1 {name=lML2B_B sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1040 0 0 {name=MLC1
 L=1
-W=32
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -403,7 +359,7 @@ C {lab_pin.sym} 160 1040 0 1 {name=lMLC1_B sig_type=std_logic lab=VIN}
 T {cascode on VCP, wide-swing: ML1 and ML2 see the same VSD} 160 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1040 0 0 {name=MLC2
 L=1
-W=32
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -36,8 +36,8 @@ C {lab_pin.sym} 160 0 0 1 {name=lMP_B sig_type=std_logic lab=VIN}
 T {pass: 260 uA at ss 0 C with G at 0.15 V, VSD 0.1 V; L 0.45 leaks 9 nA at tt (VSG = 0) and keeps the gate at 1.5 pF for the load step} 160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MDIS
 L=0.55
-W=700
-nf=35
+W=60
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -56,7 +56,7 @@ N 540 30 540 60 {lab=VSS}
 C {lab_pin.sym} 540 60 3 0 {name=lMDIS_D sig_type=std_logic lab=VSS}
 N 540 0 580 0 {lab=VOUT}
 C {lab_pin.sym} 580 0 0 1 {name=lMDIS_B sig_type=std_logic lab=VOUT}
-T {discharge: own well on VOUT, clamps overshoot; half the first cut's width, since MLK sinks MP's leak; L 0.55 for the best ff/tt leak ratio} 580 45 0 0 0.2 0.2 {}
+T {discharge: own well on VOUT, clamps overshoot; 60 um so that its ff 70 C leak (0.14 uA) stays a tenth of MP's; MLK sinks MP's leak} 580 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 0 0 0 {name=MIMIN
 L=4
 W=12
@@ -98,11 +98,34 @@ N 120 230 120 200 {lab=VIN}
 C {lab_pin.sym} 120 200 1 0 {name=lMPL_S sig_type=std_logic lab=VIN}
 N 80 260 40 260 {lab=VIN}
 C {lab_pin.sym} 40 260 0 0 {name=lMPL_G sig_type=std_logic lab=VIN}
-N 120 290 120 320 {lab=NL}
-C {lab_pin.sym} 120 320 3 0 {name=lMPL_D sig_type=std_logic lab=NL}
+N 120 290 120 320 {lab=ND}
+C {lab_pin.sym} 120 320 3 0 {name=lMPL_D sig_type=std_logic lab=ND}
 N 120 260 160 260 {lab=VIN}
 C {lab_pin.sym} 160 260 0 1 {name=lMPL_B sig_type=std_logic lab=VIN}
-T {leak replica: MP at VSG = 0, 1/20 of its width} 160 305 0 0 0.2 0.2 {}
+T {leak replica: MP at VSG = 0, one of its 20 fingers} 160 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 520 0 0 {name=MPC
+L=0.45
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 120 490 120 460 {lab=ND}
+C {lab_pin.sym} 120 460 1 0 {name=lMPC_S sig_type=std_logic lab=ND}
+N 80 520 40 520 {lab=VOUT}
+C {lab_pin.sym} 40 520 0 0 {name=lMPC_G sig_type=std_logic lab=VOUT}
+N 120 550 120 580 {lab=NL}
+C {lab_pin.sym} 120 580 3 0 {name=lMPC_D sig_type=std_logic lab=NL}
+N 120 520 160 520 {lab=ND}
+C {lab_pin.sym} 160 520 0 1 {name=lMPC_B sig_type=std_logic lab=ND}
+T {replica cascode, gate on VOUT, own well: holds ND near VOUT, so MPL's VSD follows MP's} 160 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MNL
 L=1
 W=2
@@ -130,7 +153,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 940 260 0 0 {name=MLK
 L=1
 W=2
 nf=1
-mult=20
+mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -148,4 +171,4 @@ N 960 290 960 320 {lab=VSS}
 C {lab_pin.sym} 960 320 3 0 {name=lMLK_S sig_type=std_logic lab=VSS}
 N 960 260 1000 260 {lab=VSS}
 C {lab_pin.sym} 1000 260 0 1 {name=lMLK_B sig_type=std_logic lab=VSS}
-T {leak sink, 20 x MNL: takes MP's leak at 70 C so G does not rail at VIN; unmatched, so one device with m} 1000 305 0 0 0.2 0.2 {}
+T {leak sink, 24 x MNL: MP's leak and a fifth more at 70 C, so G stays below VIN; unmatched, so one device with m} 1000 305 0 0 0.2 0.2 {}

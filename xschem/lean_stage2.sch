@@ -177,7 +177,7 @@ N 20 -390 20 -310 {lab=NS1}
 C {lab_wire.sym} 20 -340 3 0 {name=l1 sig_type=std_logic lab=NS1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=MPS
 L=0.45
-W=16
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,7 +189,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {1/25 of MP: tail grows with load} 30 -245 0 0 0.2 0.2 {}
+T {1/33 of MP: tail grows with load} 30 -245 0 0 0.2 0.2 {}
 N -20 -280 -60 -280 {lab=G}
 C {lab_pin.sym} -60 -280 0 0 {name=l2 sig_type=std_logic lab=G}
 N 20 -280 60 -280 {lab=VIN}

@@ -57,7 +57,8 @@ N 1380 -120 1700 -120 {lab=VTR}
 N 1700 -120 2020 -120 {lab=VTR}
 
 T {Leg from the tail's device} -120 -780 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -620 0 0 {name=MLEG0
+T {8 x the tail's device in series: I_T/16} -120 -745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -650 0 0 {name=MLEG0
 L=10
 W=8
 nf=1
@@ -71,7 +72,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=MLEG1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -580 0 0 {name=MLEG1
 L=10
 W=8
 nf=1
@@ -85,7 +86,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -380 0 0 {name=MLEG2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -510 0 0 {name=MLEG2
 L=10
 W=8
 nf=1
@@ -99,7 +100,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -260 0 0 {name=MLEG3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=MLEG3
 L=10
 W=8
 nf=1
@@ -113,30 +114,110 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {4 x the tail's device: about I_T/13} 30 -455 0 0 0.2 0.2 {}
-N 20 -700 20 -650 {lab=VIN}
-N 20 -620 20 -650 {lab=VIN}
-N 20 -590 20 -530 {lab=leg1}
-C {lab_wire.sym} 20 -585 3 0 {name=l1 sig_type=std_logic lab=leg1}
-N 20 -470 20 -410 {lab=leg2}
-C {lab_wire.sym} 20 -465 3 0 {name=l2 sig_type=std_logic lab=leg2}
-N 20 -350 20 -290 {lab=leg3}
-C {lab_wire.sym} 20 -345 3 0 {name=l3 sig_type=std_logic lab=leg3}
-N 20 -230 20 -120 {lab=VTR}
-N 20 -500 60 -500 {lab=VIN}
-C {lab_pin.sym} 60 -500 0 1 {name=l4 sig_type=std_logic lab=VIN}
-N 20 -380 60 -380 {lab=VIN}
-C {lab_pin.sym} 60 -380 0 1 {name=l5 sig_type=std_logic lab=VIN}
-N 20 -260 60 -260 {lab=VIN}
-C {lab_pin.sym} 60 -260 0 1 {name=l6 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -370 0 0 {name=MLEG4
+L=10
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MLEG5
+L=10
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -230 0 0 {name=MLEG6
+L=10
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=MLEG7
+L=10
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 20 -700 20 -680 {lab=VIN}
+N 20 -650 20 -680 {lab=VIN}
+N 20 -620 20 -610 {lab=leg1}
+C {lab_wire.sym} 20 -615 3 0 {name=l1 sig_type=std_logic lab=leg1}
+N 20 -550 20 -540 {lab=leg2}
+C {lab_wire.sym} 20 -545 3 0 {name=l2 sig_type=std_logic lab=leg2}
+N 20 -480 20 -470 {lab=leg3}
+C {lab_wire.sym} 20 -475 3 0 {name=l3 sig_type=std_logic lab=leg3}
+N 20 -410 20 -400 {lab=leg4}
+C {lab_wire.sym} 20 -405 3 0 {name=l39 sig_type=std_logic lab=leg4}
+N 20 -340 20 -330 {lab=leg5}
+C {lab_wire.sym} 20 -335 3 0 {name=l40 sig_type=std_logic lab=leg5}
+N 20 -270 20 -260 {lab=leg6}
+C {lab_wire.sym} 20 -265 3 0 {name=l41 sig_type=std_logic lab=leg6}
+N 20 -200 20 -190 {lab=leg7}
+C {lab_wire.sym} 20 -195 3 0 {name=l42 sig_type=std_logic lab=leg7}
+N 20 -130 20 -120 {lab=VTR}
+N 20 -580 60 -580 {lab=VIN}
+C {lab_pin.sym} 60 -580 0 1 {name=l4 sig_type=std_logic lab=VIN}
+N 20 -510 60 -510 {lab=VIN}
+C {lab_pin.sym} 60 -510 0 1 {name=l5 sig_type=std_logic lab=VIN}
+N 20 -440 60 -440 {lab=VIN}
+C {lab_pin.sym} 60 -440 0 1 {name=l6 sig_type=std_logic lab=VIN}
+N 20 -370 60 -370 {lab=VIN}
+C {lab_pin.sym} 60 -370 0 1 {name=l43 sig_type=std_logic lab=VIN}
+N 20 -300 60 -300 {lab=VIN}
+C {lab_pin.sym} 60 -300 0 1 {name=l44 sig_type=std_logic lab=VIN}
+N 20 -230 60 -230 {lab=VIN}
+C {lab_pin.sym} 60 -230 0 1 {name=l45 sig_type=std_logic lab=VIN}
+N 20 -160 60 -160 {lab=VIN}
+C {lab_pin.sym} 60 -160 0 1 {name=l46 sig_type=std_logic lab=VIN}
 N -100 -620 -60 -620 {lab=VBP}
-N -60 -620 -20 -620 {lab=VBP}
-N -60 -500 -20 -500 {lab=VBP}
-N -60 -380 -20 -380 {lab=VBP}
-N -60 -260 -20 -260 {lab=VBP}
-N -60 -620 -60 -500 {lab=VBP}
-N -60 -500 -60 -380 {lab=VBP}
-N -60 -380 -60 -260 {lab=VBP}
+N -60 -650 -20 -650 {lab=VBP}
+N -60 -580 -20 -580 {lab=VBP}
+N -60 -510 -20 -510 {lab=VBP}
+N -60 -440 -20 -440 {lab=VBP}
+N -60 -370 -20 -370 {lab=VBP}
+N -60 -300 -20 -300 {lab=VBP}
+N -60 -230 -20 -230 {lab=VBP}
+N -60 -160 -20 -160 {lab=VBP}
+N -60 -650 -60 -620 {lab=VBP}
+N -60 -620 -60 -580 {lab=VBP}
+N -60 -580 -60 -510 {lab=VBP}
+N -60 -510 -60 -440 {lab=VBP}
+N -60 -440 -60 -370 {lab=VBP}
+N -60 -370 -60 -300 {lab=VBP}
+N -60 -300 -60 -230 {lab=VBP}
+N -60 -230 -60 -160 {lab=VBP}
 
 T {Unit diode} 150 -330 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MD[0:18]
