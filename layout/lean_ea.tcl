@@ -84,6 +84,15 @@ proc mos_width {l nf} { expr {$nf * ($l + 0.29) + 0.29} }
 
 proc strip {d k} { lindex [dict get $d s] $k }
 
+# stop when a device runs into the channel above its row
+proc fits {names ch} {
+    global dev track
+    set bottom [min {*}[lmap key [array names track $ch,*] { set track($key) }]]
+    foreach name $names {
+        if {[dict get $dev($name) y1] > $bottom - 0.4} { error "$name runs into channel $ch" }
+    }
+}
+
 # single-finger devices left to right from x, bottoms at y; items are name type w l
 proc row {x y gap items} {
     global dev
@@ -187,7 +196,8 @@ proc track {ch net} { global track; return $track($ch,$net) }
 proc reach {ch net x} { global reach; lappend reach($ch,$net) $x }
 
 # Drops into one channel from the rows above and below can meet at one x and merge,
-# which DRC does not see: the script stops on two nets' drops closer than 0.5 um.
+# which DRC does not see: the script stops on two drops closer than 0.5 um, unless
+# they are one net's at one x.
 set drops {}
 proc drop {x y ch net} {
     global drops
@@ -196,7 +206,7 @@ proc drop {x y ch net} {
     set hi [expr {max($y, $yt)}]
     foreach other $drops {
         lassign $other ox olo ohi onet
-        if {$onet ne $net && abs($ox - $x) < 0.5 && $olo < $hi + 0.5 && $lo < $ohi + 0.5} {
+        if {($onet ne $net || $ox != $x) && abs($ox - $x) < 0.5 && $olo < $hi + 0.5 && $lo < $ohi + 0.5} {
             error "drop of $net at x $x meets $onet at x $ox"
         }
     }
@@ -252,18 +262,26 @@ proc draw_tracks {} {
 # ==== Floor plan ======================================================================
 # lean_ota and stage 2 share three channels: channel 1 between the pair and the sinks,
 # channel 2 between the sinks and the mirror, channel 3 inside the mirror's n-well above
-# the mirror. The Miller capacitors sit on top; lean_trim takes the right-hand column.
+# the mirror. The Miller capacitors sit on top; lean_trim takes the right-hand column
+# and the room right of the pair.
 
+# Row heights are those of the tallest device below each channel: the pair's finger,
+# stage 2's MA1 and MA2 over the sinks, the mirror. A row stops the script where a
+# device runs into its channel.
 set gap       0.5
+set pair_h    20.0
+set sink_h    8.0
+set mirr_h    5.0
+
 set pair_y    6.0
-set pair_top  [expr {$pair_y + 20.0}]
+set pair_top  [expr {$pair_y + $pair_h}]
 set ch1_y     [expr {$pair_top + 1.83}]
 set ch1_end   [channel ch1 $ch1_y {FN FP n1 n2 NT VSS}]
 set sink_y    [expr {$ch1_end + 1.6}]
-set ch2_y     [expr {$sink_y + 14.0 + 1.83}]
+set ch2_y     [expr {$sink_y + $sink_h + 1.83}]
 set ch2_end   [channel ch2 $ch2_y {VBN VCN O1 ND NB2 NA1 NA2 NB3 G VBP VCP}]
 set mirr_y    [expr {$ch2_end + 1.6}]
-set ch3_y     [expr {$mirr_y + 10.0 + 1.0}]
+set ch3_y     [expr {$mirr_y + $mirr_h + 1.0}]
 set ch3_end   [channel ch3 $ch3_y {NS1 NB2 VIN mid1 X1 mid2 X2}]
 
 # ==== lean_ota ========================================================================
@@ -271,17 +289,21 @@ set ch3_end   [channel ch3 $ch3_y {NS1 NB2 VIN mid1 X1 mid2 X2}]
 new_cell lean_ota
 
 # ---- Input pair -----------------------------------------------------------------------
-# Each device is split into two halves, common-centroid as A B B A along x, with a
-# dummy finger at each end of every group. M1B (A) sits in a U-shaped n-well on INP
-# whose arms hold its halves; M2B (B) sits in its own n-well on INN inside the U.
+# Each device (W 400, 20 fingers) is split into two halves, common-centroid as A B B A
+# along x, with a dummy finger at each end of every group. M1B (A) sits in a U-shaped
+# n-well on INP whose arms hold its halves; M2B (B) sits in its own n-well on INN
+# inside the U.
 # The dummies are tied to their well on every terminal.
 set pair_type sky130_fd_pr__pfet_01v8
+set pair_w    400
 set pair_l    1
-set half_nf   20
-set half_w    400
-set finger_w  20
+set pair_nf   20
+set half_nf   [expr {$pair_nf / 2}]
+set half_w    [expr {$pair_w / 2.0}]
+set finger_w  [expr {double($pair_w) / $pair_nf}]
 set well_gap  3.0
 set u_drop    4.0
+if {$finger_w > $pair_h} { error "pair fingers of $finger_w um do not fit the row" }
 
 set half_dx   [mos_width $pair_l $half_nf]
 set dummy_dx  [mos_width $pair_l 1]
@@ -358,9 +380,10 @@ proc bus_strips {devs parity y} {
 set s_xs [bus_strips [concat $halvesA $halvesB] 0 $s_y]
 bus_strips $halvesA 1 $fn_y
 bus_strips $halvesB 1 $fp_y
-drop [strip [lindex $halvesA1 0] 19] $fn_y ch1 FN
+set last_drain [expr {$half_nf - 1}]
+drop [strip [lindex $halvesA1 0] $last_drain] $fn_y ch1 FN
 drop [strip [lindex $halvesA2 0] 1] $fn_y ch1 FN
-drop [strip [lindex $halvesB 0] 19] $fp_y ch1 FP
+drop [strip [lindex $halvesB 0] $last_drain] $fp_y ch1 FP
 drop [strip [lindex $halvesB 1] 1] $fp_y ch1 FP
 
 # ---- Fold sinks and NMOS cascodes -------------------------------------------------------
@@ -368,10 +391,11 @@ drop [strip [lindex $halvesB 1] 1] $fp_y ch1 FP
 # centre; MC1 and MC2 at the ends.
 set sink_type  sky130_fd_pr__nfet_01v8
 set casc_type  sky130_fd_pr__nfet_01v8_lvt
-set x [row $xa $sink_y $gap [list MC1 $casc_type 1.5 1]]
-set x [row [expr {$x + 1.0}] $sink_y $gap [list MN1A $sink_type 14 20 MN2A $sink_type 14 20 \
-    MN2B $sink_type 14 20 MN1B $sink_type 14 20]]
-set x [row [expr {$x + 1.0}] $sink_y $gap [list MC2 $casc_type 1.5 1]]
+set x [row $xa $sink_y $gap [list MC1 $casc_type 0.75 1]]
+set x [row [expr {$x + 1.0}] $sink_y $gap [list MN1A $sink_type 7 20 MN2A $sink_type 7 20 \
+    MN2B $sink_type 7 20 MN1B $sink_type 7 20]]
+set x [row [expr {$x + 1.0}] $sink_y $gap [list MC2 $casc_type 0.75 1]]
+fits {MC1 MN1A MN2A MN2B MN1B MC2} ch2
 lassign [ring_of {MC1 MN1A MN2A MN2B MN1B MC2}] rsx1 rsy1 rsx2 rsy2
 ptap_ring $rsx1 $rsy1 $rsx2 $rsy2
 drop [expr {[dict get $dev(MN1A) x0] + 5.0}] $rsy1 ch1 VSS
@@ -389,10 +413,11 @@ tie MN1A g ch2 VBN
 # ML1A ML2A ML2B ML1B like the sinks, MLC1 and MLC2 at the ends. The row is offset
 # 0.7 um from the sinks so that their drops into channel 2 never share an x.
 set mirr_type sky130_fd_pr__pfet_01v8_lvt
-set x [row [expr {$xa + 0.7}] $mirr_y $gap [list MLC1 $mirr_type 32 1]]
-set x [row [expr {$x + 1.0}] $mirr_y $gap [list ML1A $mirr_type 10 20 ML2A $mirr_type 10 20 \
-    ML2B $mirr_type 10 20 ML1B $mirr_type 10 20]]
-set mirr_x1 [row [expr {$x + 1.0}] $mirr_y $gap [list MLC2 $mirr_type 32 1]]
+set x [row [expr {$xa + 0.7}] $mirr_y $gap [list MLC1 $mirr_type 16 1]]
+set x [row [expr {$x + 1.0}] $mirr_y $gap [list ML1A $mirr_type 5 20 ML2A $mirr_type 5 20 \
+    ML2B $mirr_type 5 20 ML1B $mirr_type 5 20]]
+set mirr_x1 [row [expr {$x + 1.0}] $mirr_y $gap [list MLC2 $mirr_type 16 1]]
+fits {ML1A ML2A ML2B ML1B} ch3
 
 foreach {name left right} {ML1A mid1 VIN  ML2A VIN mid2  ML2B mid2 X2  ML1B X1 mid1} {
     tie $name 0 ch3 $left
@@ -423,6 +448,7 @@ set x [row [expr {$x + 1.0}] $sink_y $gap [list SN2 $n_std 4 1 MDN0 $n_std 4 1 M
     MNB3 $n_std 4 1 MDN2 $n_std 4 1 MNB2 $n_std 4 1 MT $n_std 4 1 SN3 $n_std 4 1]]
 set x [row [expr {$x + 1.0}] $sink_y $gap [list MTM0 $n_std 1 4 MTM1 $n_std 1 4 MTM2 $n_std 1 4]]
 set s2n_names {SN0 MA1 MA2 SN1 SN2 MDN0 MDN1 MNB3 MDN2 MNB2 MT SN3 MTM0 MTM1 MTM2}
+fits $s2n_names ch2
 lassign [ring_of $s2n_names] r2x1 r2y1 r2x2 r2y2
 ptap_ring $r2x1 $r2y1 $r2x2 $r2y2
 drop [lindex [dict get $dev(MTM1) g] 0] $r2y1 ch1 VSS
@@ -460,12 +486,17 @@ tie MTM0 g ch2 VBN
 
 # ---- PMOS, in the mirror's n-well ----------------------------------------------------------
 # MCL and MPS have gates too short for a drop beside their strips: their gates go down
-# to channel 2 and their strips meet channel 3.
-set x [row [expr {$mirr_x1 + 2.0}] $mirr_y $gap [list MCL $p_lvt 32 0.5 MPS $p_lvt 16 0.45]]
-set s2p_x1 [row [expr {$x + 1.8}] $mirr_y $gap [list SP0 $p_lvt 2 2 MUP0 $p_lvt 2 2 MUP1 $p_lvt 2 2 \
+# to channel 2 and their strips meet channel 3. MCL is drawn as two fingers of 16 um,
+# so that it stands no taller than the cascodes MLC1 and MLC2. The 2/2 row is spaced
+# 1 um, which keeps its drops into channel 2 clear of those from the 4/1 row below.
+set dev(MCL) [mos MCL $p_lvt [expr {$mirr_x1 + 2.0}] $mirr_y 32 0.5 2]
+set x [row [expr {[dict get $dev(MCL) x1] + $gap}] $mirr_y $gap [list MPS $p_lvt 12 0.45]]
+set s2p_x1 [row [expr {$x + 1.8}] $mirr_y 1.0 [list SP0 $p_lvt 2 2 MUP0 $p_lvt 2 2 MUP1 $p_lvt 2 2 \
     MPA1 $p_lvt 2 2 MUP2 $p_lvt 2 2 MPA2 $p_lvt 2 2 MPB $p_lvt 2 2 SP1 $p_lvt 2 2]]
 tie MCL 0 ch3 VIN
 tie MCL 1 ch3 NS1
+tie MCL 2 ch3 VIN
+bar {MCL} bottom
 tie MCL g ch2 VBP
 tie MPS 0 ch3 NS1
 tie MPS 1 ch3 NB2
@@ -492,45 +523,51 @@ tap_line n [expr {$mirr_x1 + 1.0}] $rmy1 $rmy2
 drop $rmx1 [track ch3 VIN] ch3 VIN
 
 # ==== lean_trim =======================================================================
-# A column right of lean_ota, from the bottom: the PMOS array of the tail and the leg,
-# the bit inverters, the steering switches, the unit nets' collectors, the NMOS array
-# of the diode and the unit sinks. A lane of metal4 risers between lean_ota and this
-# column carries S, VBP, FN, FP, VSS and VIN.
+# The PMOS array of the tail and the leg sits right of the pair. The rest is a column
+# right of lean_ota, from the bottom: the bit inverters, the steering switches, the unit
+# nets' collectors, the NMOS array of the diode and the unit sinks. A lane of metal4
+# risers between lean_ota and this column carries VBP, FN, FP, VSS and VIN.
 
 new_cell lean_trim
 set lane_x  [expr {max($ra2x2, $r2x2, $rmx2) + 1.5}]
-foreach net {S VBP FN FP VSS VIN} { set lane($net) [expr {$lane_x + 0.8 * [llength [array names lane]]}] }
+foreach net {VBP FN FP VSS VIN} { set lane($net) [expr {$lane_x + 0.8 * [llength [array names lane]]}] }
 set tx0     [expr {$lane_x + 5.5}]
 
 # ---- Tail and leg ----------------------------------------------------------------------
-# Two rows of 8/10 devices, the tail MT0..MT3 and the leg MLEG0..MLEG3 placed common-
-# centroid, a dummy at each end. The upper row is shifted 0.65 um so that its drops into
-# the channel between the rows never meet the lower row's.
+# Two rows of 8/10 devices with a dummy at each end. The tail MT0 and MT1 sit on a
+# diagonal and the leg MLEG0..MLEG7 around them in series order, so both centroids are
+# at the array's centre; every source is on the left. The upper row is shifted 0.65 um
+# so that its drops into the channel between the rows never meet the lower row's.
 set p_pitch 11.6
 set p0_y    2.0
-set pch_end [channel pch [expr {$p0_y + 9.0}] {S VBP VIN leg1 leg2 leg3 VTR}]
+set px0     [expr {$ra2x2 + 3.0}]
+set pch_end [channel pch [expr {$p0_y + 9.0}] {S VBP VIN leg1 leg2 leg3 leg4 leg5 leg6 leg7 VTR}]
 set p1_y    [expr {$pch_end + 1.0}]
-foreach {r names} {0 {PD0 MT0 MLEG1 MLEG2 MT1 PD1} 1 {PD2 MLEG0 MT2 MT3 MLEG3 PD3}} {
+set p_rows  {
+    0 {PD0 MLEG0 MT0   MLEG1 MLEG2 MLEG3 PD1}
+    1 {PD2 MLEG7 MLEG6 MLEG5 MT1   MLEG4 PD3}
+}
+foreach {r names} $p_rows {
     set c 0
     foreach name $names {
-        set x [expr {$tx0 + 0.425 + $c * $p_pitch + 0.65 * $r}]
+        set x [expr {$px0 + 0.425 + $c * $p_pitch + 0.65 * $r}]
         row $x [expr {$r ? $p1_y : $p0_y}] 0 [list $name $p_lvt 8 10]
         incr c
     }
 }
 lassign [ring_of {PD0 PD3}] rpx1 rpy1 rpx2 rpy2
-set rpy1 [expr {$p0_y - 0.83}]
 nwell_ring $rpx1 $rpy1 $rpx2 $rpy2
 drop $rpx1 [track pch VIN] pch VIN
-foreach {name left right} {MT0 S VIN  MT1 S VIN  MT2 S VIN  MT3 S VIN  MLEG0 VIN leg1
-                           MLEG1 leg1 leg2  MLEG2 leg2 leg3  MLEG3 leg3 VTR} {
-    tie $name 0 pch $left
-    tie $name 1 pch $right
+foreach {name source drain} {MT0   VIN  S     MT1   VIN  S     MLEG0 VIN  leg1  MLEG1 leg1 leg2
+                             MLEG2 leg2 leg3  MLEG3 leg3 leg4  MLEG4 leg4 leg5  MLEG5 leg5 leg6
+                             MLEG6 leg6 leg7  MLEG7 leg7 VTR} {
+    tie $name 0 pch $source
+    tie $name 1 pch $drain
 }
-bar {MT0 MLEG1 MLEG2 MT1} top
-tie MT0 g pch VBP
-bar {MLEG0 MT2 MT3 MLEG3} bottom
+bar {MLEG0 MLEG3} top
 tie MLEG0 g pch VBP
+bar {MLEG7 MLEG4} bottom
+tie MLEG7 g pch VBP
 foreach name {PD0 PD1 PD2 PD3} {
     dummy_fill $name
     tie $name 0 pch VIN
@@ -754,10 +791,12 @@ foreach name {lean_ota lean_stage2 lean_trim} {
 }
 
 # ---- Risers -----------------------------------------------------------------------------------
-# S leaves the pair on its metal2 bus; the lane joins lean_ota's channels to the column's.
-hwire m2 $s_y [lindex $s_xs end] $lane(S)
-stack $lane(S) $s_y m2
-riser S   $lane(S)   $s_y pch
+# S leaves the pair on its metal2 bus and rises between the pair's wells and the tail's;
+# the lane joins lean_ota's channels to the column's.
+set s_x     [expr {$ra2x2 + 1.5}]
+hwire m2 $s_y [lindex $s_xs end] $s_x
+stack $s_x $s_y m2
+riser S   $s_x       $s_y pch
 riser VBP $lane(VBP) pch ch2
 riser FN  $lane(FN)  ch1 swn
 riser FP  $lane(FP)  ch1 swp
