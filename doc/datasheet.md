@@ -288,8 +288,8 @@ Over those corners the agreement is 0.043 mV at worst (sf, 70 C, 0.8 V), V_os 0.
 
 ## 14 Layout
 
-lean_ea is drawn in Magic by `layout/lean_ea.tcl` from the kit's device generators: 213 by 125
-um (26561 um2), DRC clean against the kit's deck and Magic's rules, LVS matched (`signoff run
+lean_ea is drawn in Magic by `layout/lean_ea.tcl` from the kit's device generators: 211 by 103
+um (21715 um2), DRC clean against the kit's deck and Magic's rules, LVS matched (`signoff run
 signoff/lean_ea.toml`). The input devices M1B and M2B sit in separate n-wells, the 32 trim
 units and their mirror in one array with dummies at its edges, and Cc1 and Cc2 are MIM arrays
 with the bottom plate on VOUT. lean_iref and lean_pass are not drawn yet.

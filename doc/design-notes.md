@@ -295,7 +295,7 @@ IMIN is MP's floor at no load, so each cut lowers g_mP there and with it the no-
 
 ## 8 Layout of lean_ea
 
-The notes of this section come from the two drawings of lean_ea (`layout/lean_ea.tcl`, run by `make layout`): the first drawing of the first-cut leaves, and the redrawing for the repaired leaves that is committed now. Each was judged by `signoff run signoff/lean_ea.toml` (DRC, LVS, the one-well fault and the trim step row on the extracted core).
+The notes of this section come from the three drawings of lean_ea (`layout/lean_ea.tcl`, run by `make layout`): the first drawing of the first-cut leaves, the redrawing for the repaired leaves, and the drawing for lean_ota at half current and the trim leg of eight devices that is committed now. Each was judged by `signoff run signoff/lean_ea.toml` (DRC, LVS, the one-well fault and the trim step row on the extracted core).
 
 ### 8.1 Abutted tap rings broke licon.2 at their corners
 
@@ -345,6 +345,10 @@ The sign-off's step and stb rows run at VREF 0.7 V (overshoot at both). The run 
 | pm_noload | 69.3 deg | tt | 55 deg | 45 deg |
 | gm_loop | 12.0 dB | ss_cold, no load | 8 dB | 6 dB |
 | undershoot_noload | 236 mV | ss_cold | | 80 mV, missed |
+
+### 8.8 One net's drops too close in channel 2
+
+In the third drawing, MCL drawn as two fingers of 16 um moved stage 2's 2/2 row 0.79 um to the right, and MUP1's drain drop landed 0.31 um from MDN0's, both on G. The drop check only compared drops of two nets, so the script went on, and DRC found met2.2 and via2.2 spacing errors there. Fix: the check stops on any two drops closer than 0.5 um unless they share a net and an x, and the 2/2 row is spaced 1 um, which clears every drop of the 4/1 row below.
 
 ## 9 Corner crossings
 
