@@ -671,11 +671,11 @@ foreach b $slices s {0 1 2 3 4 5} {
 }
 
 # ---- Unit array ---------------------------------------------------------------------------
-# The diode's 19 units and the 32 unit sinks, nfet_01v8 2/10, in 4 columns of 13 rows
+# The diode's 20 units and the 32 unit sinks, nfet_01v8 2/10, in 4 columns of 13 rows
 # inside a ring of dummies. Half of the slots are dealt to the nets by weight (smooth
 # weighted round robin over a serpentine), the other half mirror them through the
 # array's centre, so every bit of weight 2 or more has its centroid there; bit 0 and
-# the fixed unit take the two slots beside the centre, and one slot is a spare dummy.
+# the fixed unit take the two slots beside the centre, and the diode the two outer ones.
 set u_type   sky130_fd_pr__nfet_01v8
 set col_dx   [expr {[mos_width 10 1] + 0.85}]
 set row_dy   3.6
@@ -703,7 +703,7 @@ foreach slot $half {
     set slot_net($c,$r) $best
     set slot_net([expr {3 - $c}],[expr {12 - $r}]) $best
 }
-foreach {c net} {0 D 1 U0 2 UF 3 X} { set slot_net($c,6) $net }
+foreach {c net} {0 D 1 U0 2 UF 3 D} { set slot_net($c,6) $net }
 
 tap_columns p [lmap c {0 1 2 3 4 5 6} { expr {$tx0 + $c * $col_dx} }] $arr_b $arr_t
 channel arr [expr {$arr_b + 2.0}] {VSS}

@@ -220,7 +220,7 @@ N -60 -300 -60 -230 {lab=VBP}
 N -60 -230 -60 -160 {lab=VBP}
 
 T {Unit diode} 150 -330 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MD[0:18]
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MD[0:19]
 L=10
 W=2
 nf=1
@@ -234,7 +234,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {VTR diode, 19 units: I_u = leg/19} 230 -160 0 0 0.2 0.2 {}
+T {VTR diode, 20 units: I_u = leg/20, 2 mV a code} 230 -160 0 0 0.2 0.2 {}
 N 220 -230 220 -260 {lab=VTR}
 N 220 -260 140 -260 {lab=VTR}
 N 140 -260 140 -120 {lab=VTR}
