@@ -7,21 +7,22 @@
 * ---- stimulus -----------------------------------------------------------------------
 * VIN spans the whole range at every corner, so it does not follow {vdd}. The first level
 * is held 4 ms because the trim bias settles in milliseconds at ss 0 C; each later level
-* is held 1 ms with 50 us edges, and VOUT is averaged over its last 0.3 ms.
-VIN   vin   0  pwl(0 0 100u 0.8 4m 0.8 4.05m 0.85 5m 0.85 5.05m 0.9 6m 0.9 6.05m 0.95
-+                7m 0.95 7.05m 1.0 8m 1.0)
+* is held 2 ms with 50 us edges, since the loop settles a step with a time constant near
+* 0.4 ms at ss_cold, and VOUT is averaged over its last 0.3 ms.
+VIN   vin   0  pwl(0 0 100u 0.8 4m 0.8 4.05m 0.85 6m 0.85 6.05m 0.9 8m 0.9 8.05m 0.95
++                10m 0.95 10.05m 1.0 12m 1.0)
 XDUT  vin 0 vref vout vout t4 t3 t2 t1 t0 lean_ldo
 IL    vout  0  pwl(0 0 150u 0 250u {iload})
 
 * ---- measurement --------------------------------------------------------------------
 .control
-tran 2u 8m
+tran 2u 12m
 meas tran v1  avg v(vout)  from=3.7m to=4m
-meas tran v2  avg v(vout)  from=4.7m to=5m
-meas tran v3  avg v(vout)  from=5.7m to=6m
-meas tran v4  avg v(vout)  from=6.7m to=7m
-meas tran v5  avg v(vout)  from=7.7m to=8m
-meas tran vr  avg v(vrefs) from=3.7m to=8m
+meas tran v2  avg v(vout)  from=5.7m to=6m
+meas tran v3  avg v(vout)  from=7.7m to=8m
+meas tran v4  avg v(vout)  from=9.7m to=10m
+meas tran v5  avg v(vout)  from=11.7m to=12m
+meas tran vr  avg v(vrefs) from=3.7m to=12m
 let levels = vector(5)
 let levels[0] = v1
 let levels[1] = v2
