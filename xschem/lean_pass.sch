@@ -126,9 +126,9 @@ C {lab_pin.sym} 120 580 3 0 {name=lMPC_D sig_type=std_logic lab=NL}
 N 120 520 160 520 {lab=ND}
 C {lab_pin.sym} 160 520 0 1 {name=lMPC_B sig_type=std_logic lab=ND}
 T {replica cascode, gate on VOUT, own well: holds ND near VOUT, so MPL's VSD follows MP's} 160 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MNL
-L=1
-W=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 260 0 0 {name=MNL
+L=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -137,7 +137,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 540 230 540 200 {lab=NL}
@@ -148,19 +148,19 @@ N 540 290 540 320 {lab=VSS}
 C {lab_pin.sym} 540 320 3 0 {name=lMNL_S sig_type=std_logic lab=VSS}
 N 540 260 580 260 {lab=VSS}
 C {lab_pin.sym} 580 260 0 1 {name=lMNL_B sig_type=std_logic lab=VSS}
-T {leak mirror diode} 580 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 260 0 0 {name=MLK
-L=1
-W=2
+T {leak mirror diode: lvt 8/4, so NL stays under VOUT at 0.4 V and 70 C and MPC saturates} 580 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 260 0 0 {name=MLK
+L=4
+W=8
 nf=1
-mult=24
+mult=21
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 960 230 960 200 {lab=VOUT}
@@ -171,4 +171,4 @@ N 960 290 960 320 {lab=VSS}
 C {lab_pin.sym} 960 320 3 0 {name=lMLK_S sig_type=std_logic lab=VSS}
 N 960 260 1000 260 {lab=VSS}
 C {lab_pin.sym} 1000 260 0 1 {name=lMLK_B sig_type=std_logic lab=VSS}
-T {leak sink, 24 x MNL: MP's leak and a fifth more at 70 C, so G stays below VIN; unmatched, so one device with m} 1000 305 0 0 0.2 0.2 {}
+T {leak sink, 21 x MNL: MP's leak and 230 nA or more at 70 C, so G stays below VIN; unmatched, so one device with m} 1000 305 0 0 0.2 0.2 {}
