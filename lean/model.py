@@ -91,7 +91,10 @@ class Blocks:
         return np.interp(load, current[::-1], gate[::-1])
 
     def gate_span(self, vin, margin=10e-3):
-        return float(self.gate(1.05 * LOAD_HIGH, vin)) - margin, float(self.gate(0.0, vin)) + margin
+        # When hot, G at no load sits within a few mV of VIN, which stage 2's pull-up cannot
+        # reach: the upper end then stops halfway from there to VIN.
+        zero = float(self.gate(0.0, vin))
+        return float(self.gate(1.05 * LOAD_HIGH, vin)) - margin, min(zero + margin, (zero + vin) / 2)
 
 
 # ---- the model ---------------------------------------------------------------------------
