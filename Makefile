@@ -75,7 +75,7 @@ sim: netlist layout $(STAMP)
 	else echo "Every row met at tt"; fi
 
 # ---- crossings: outside CI, results recorded in doc/crossings.md, misses too ----
-CROSSING_BENCHES := iref_op op pass iq reg line load step stb linestep
+CROSSING_BENCHES := iref_op op pass iq leak reg line load step stb linestep
 # corner names of the configurations given, comma-separated
 corner_names = $(shell awk -F'"' '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {print $$2; c = 0}' \
   $(1) | paste -sd, -)
@@ -143,7 +143,9 @@ dynamics: netlist layout $(STAMP)
 	  echo "current rows name tt alone, but --corner runs them at every corner here, so ff_hot reads as a"; \
 	  echo "miss (MP's leak at 70 C, design notes 9.1)."; echo; \
 	  cat build/dynamics/still/spec/table.md; echo; \
-	  echo "psrr and powerup have no row (exit status $$psrr and $$powerup)."; echo; \
+	  echo "The psrr runs at 10 and 200 uA give these rows, the no-load row judged at those loads as well"; \
+	  echo "(exit status $$psrr); powerup has no row (exit status $$powerup)."; echo; \
+	  cat build/dynamics/psrr/spec/table.md; echo; \
 	  echo "## 5 Curves"; echo; cat build/dynamics/record/curves.md; } > build/dynamics/dynamics.md
 	mv build/dynamics/dynamics.md doc/dynamics.md
 
