@@ -5,10 +5,11 @@
 .param vref=0.7 iload=10u cload=50p
 .include reading.inc
 .control
-tran 1u 3m
-meas tran vavg avg v(vout) from=2.5m to=3m
-meas tran vpp pp v(vout) from=2.5m to=3m
-meas tran vr avg v(vrefs) from=2.5m to=3m
+* 4.5 ms before the reading: the loop settles with about 0.43 ms at ss_cold
+tran 1u 5m
+meas tran vavg avg v(vout) from=4.5m to=5m
+meas tran vpp pp v(vout) from=4.5m to=5m
+meas tran vr avg v(vrefs) from=4.5m to=5m
 let vos_mv = (vavg - vr) * 1000
 if vpp < 1e-3
   print vos_mv

@@ -7,10 +7,11 @@
 
 * ---- measurement --------------------------------------------------------------------
 .control
-tran 1u 3m
-meas tran vavg  avg v(vout)  from=2.5m to=3m
-meas tran vpp   pp  v(vout)  from=2.5m to=3m
-meas tran vr    avg v(vrefs) from=2.5m to=3m
+* 4.5 ms before the reading: the loop settles with about 0.43 ms at ss_cold
+tran 1u 5m
+meas tran vavg  avg v(vout)  from=4.5m to=5m
+meas tran vpp   pp  v(vout)  from=4.5m to=5m
+meas tran vr    avg v(vrefs) from=4.5m to=5m
 let err_mv = abs(vavg - vr) * 1000
 
 * The error is printed only when VOUT is still, because a moving VOUT has no settled

@@ -13,13 +13,14 @@ from lean import trim
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
-# settled reading over the last 0.5 ms
+# settled reading over the last 0.5 ms; the loop settles with about 0.43 ms at ss_cold,
+# and a code near the range's end needs the 4.5 ms before it
 MEASURE = """
 .control
-tran 1u 3m
-meas tran vout avg v(vout) from=2.5m to=3m
-meas tran vref avg v(vrefs) from=2.5m to=3m
-meas tran vpp pp v(vout) from=2.5m to=3m
+tran 1u 5m
+meas tran vout avg v(vout) from=4.5m to=5m
+meas tran vref avg v(vrefs) from=4.5m to=5m
+meas tran vpp pp v(vout) from=4.5m to=5m
 .endc
 .end
 """

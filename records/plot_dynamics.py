@@ -199,19 +199,19 @@ def plot_steps(fig, axes, curves, edges, window, title):
 def plots(args, runs, folder):
     written = []
 
-    # load step
+    # load step, edges as in step.sp
     curves = {corner: pick(runs["step"], corner, istart=1e-6, vref=0.7, cload=50e-12)
               .curve("step.txt", ["time", "v(vout)", "v(vrefs)"]) for corner in args.corners}
     fig, axes = figure(1, 2, sharey=True)
-    plot_steps(fig, axes, curves, [(2e-3, "1 uA to 200 uA in 100 us"), (3e-3, "200 uA to 1 uA in 100 us")],
+    plot_steps(fig, axes, curves, [(4e-3, "1 uA to 200 uA in 100 us"), (5e-3, "200 uA to 1 uA in 100 us")],
                (-20, 300), "Load step, VREF 0.7 V, 50 pF")
     written.append(save(fig, folder, "load_step"))
 
-    # line step
+    # line step, edges as in linestep.sp
     curves = {corner: pick(runs["linestep"], corner, iload=10e-6, vref=0.7, cload=50e-12)
               .curve("linestep.txt", ["time", "v(vout)", "v(vin)", "v(vrefs)"]) for corner in args.corners}
     fig, axes = figure(1, 2, sharey=True)
-    plot_steps(fig, axes, curves, [(2e-3, "VIN 0.8 to 1.0 V in 10 us"), (4e-3, "VIN 1.0 to 0.8 V in 10 us")],
+    plot_steps(fig, axes, curves, [(4e-3, "VIN 0.8 to 1.0 V in 10 us"), (6e-3, "VIN 1.0 to 0.8 V in 10 us")],
                (-20, 300), "Line step at 10 uA, VREF 0.7 V, 50 pF")
     written.append(save(fig, folder, "line_step"))
 
