@@ -353,9 +353,10 @@ def write_record(args, lock, offset, offset_corners, iq, grid, supplies, temps, 
         if "iq_na" not in values:
             anomalies.append(f"At {name} iq_paths printed no current: VOUT was {values['dv_mv']:.3g} mV from VREF "
                              f"and {values['pp_mv']:.3g} mV peak to peak.")
-    out += ["", "lean_pass draws from VIN through MP and its leak replica MPL (1/20 of MP at VSG = 0). With no "
-            "load MP's current flows into VOUT and returns to VSS through IMIN, MDIS and the leak sink, which "
-            "mirrors MPL's current 20 times and so takes about MP's own leak. The table gives each block's "
+    out += ["", "lean_pass draws from VIN through MP and its leak replica MPL (one of MP's 20 fingers at VSG = 0, "
+            "cascoded so that its VSD follows MP's). With no load MP's current flows into VOUT and returns to "
+            "VSS through IMIN, MDIS and the leak sink, which mirrors MPL's current 21 times and so takes MP's own "
+            "leak with a margin. The table gives each block's "
             "share in nA and lean_pass's part of the total.", "",
             "| Process | Temperature | VIN | IQ | lean_iref | lean_ea | lean_pass | lean_pass part |",
             "|---|---:|---|---:|---:|---:|---:|---:|"]
