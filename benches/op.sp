@@ -24,6 +24,7 @@ meas tran vfn   avg v(xea.fn)      from=2.5m to=3m
 meas tran vo1   avg v(xea.o1)      from=2.5m to=3m
 meas tran vx1   avg v(xea.xota.x1) from=2.5m to=3m
 meas tran vx2   avg v(xea.xota.x2) from=2.5m to=3m
+meas tran vnd   avg v(xea.xota.nd) from=2.5m to=3m
 meas tran vg    avg v(g)           from=2.5m to=3m
 meas tran vtop  avg v(vin)         from=2.5m to=3m
 meas tran vr    avg v(vref)        from=2.5m to=3m
@@ -39,9 +40,14 @@ let mirror_margin_mv = (vtop - max(vx1, vx2) - floor) * 1000
 let o1_margin_mv = (min(vx2 - vo1, vo1 - vfn) - floor) * 1000
 let g_top_mv = (vtop - vg) * 1000
 
+* the tail under VIN, the diode-side cascode MC2 from FP to ND
+let tail_margin_mv = (vtop - vs - floor) * 1000
+let casc_margin_mv = (vnd - vfp - floor) * 1000
+
 * a loop that does not regulate has no windows to report
 if abs(vo - vr) < 0.02
   print fold_margin_mv pair_margin_mv s_vref_mv mirror_margin_mv o1_margin_mv g_top_mv
+  print tail_margin_mv casc_margin_mv
 end
 .endc
 .end
