@@ -6,8 +6,10 @@ severity, the fix or the reason for none, and the test or run that covers it wit
 result. Reviewers were given only the requirements and the plan or change under review.
 Results are schematic runs of ``signoff sim signoff/lean.toml ... --schematic`` at the
 corners tt (0.9 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot (1.0 V, 70 C) on commit d87ab4c
-and its trimstep fix unless a row says extracted; the extracted results are in the README's
-results table.
+and its trimstep fix unless a row says extracted, in sections 1 to 4; the extracted results are
+in the README's results table. Sections 5 and 6 give the results of ``signoff run
+signoff/lean.toml`` on the circuit of commit 91f086a (lean_ea extracted, lean_iref and
+lean_pass schematic) unless a row says schematic.
 
 1 Review of the plan
 --------------------
@@ -233,3 +235,194 @@ corners, no mismatch). Its faults and what was done:
      - Process
      - lean_ota.sch edited, lean_stage2.sch drawn in xschem.
      - ``make netlist``.
+
+5 Review of the built design (revision 4 of the plan)
+-----------------------------------------------------
+
+The review of the design that met the specification found R12 to R23, and a fresh reviewer of
+revision 4 found T1 to T3. This change builds those that concern the circuit as it stands. R16
+and T1 belong to the enable (issue 12), and R17 to R19, R21, R22 and T3 to the regulator drawn
+whole (issue 13); their rows stand in neither configuration yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R12
+     - lean_stage2.sch and lean_trim.sch were typed out by scripts: devices on a grid
+       joined only by labels.
+     - Process
+     - Both drawn in xschem with wires, the reasons beside the devices; the three scripts
+       deleted.
+     - ``make netlist``; the sorted netlists equal the typed-out ones device for device
+       (design notes 12.1). ``signoff run signoff/lean_ea.toml``: LVS matched.
+   * - R13
+     - VIN ripple amplified near 1 MHz: -6.3 dB at 794 kHz (tt, 10 uA), near -9 dB at
+       3.5 MHz (ff_hot, 200 uA).
+     - Project row
+     - Cause split (design notes 13.3): the loop that Cc1 closes through stage 2, G and MP,
+       and MP as a source follower above the crossover. Three attempts with a cascoded
+       pull-down and a feed-forward capacitor, none adopted.
+     - Rows psrr_peak -9.24 dB (ff_hot, 200 uA) and psrr_10khz 29.3 dB (ss_cold, 200 uA),
+       missed and listed in signoff/pending.
+   * - R14
+     - iq 127 nA at tt, the thinnest margin of every binding row.
+     - Costs margin
+     - lean_ota at half current and width, the trim leg and sense scaled, MDIS 60 um, a
+       cascoded leak replica (design notes 7.3); the floors IMIN and the sink kept.
+     - Row iq: 95.5 nA at tt (target 100 nA). Stretch row 80 nA missed, listed, with its
+       attempts (design notes 7.5).
+   * - R15
+     - 4.9 uA at ff_hot, most of it not MP's own leak (MDIS, stage 2's tail copying MPS).
+     - Project row
+     - MDIS 60 um, sense 1/33, the replica's VSD following MP's (design notes 7.3, 7.4).
+     - Row iq_hot: 2.53 uA against 2.5 uA, missed and listed with four attempts and the
+       longer MP's run (design notes 7.4, 7.6). Row leak_balance 240 nA at ff_hot;
+       232 nA or more at ff and fs 70 C, both supplies and VREF (crossing record).
+   * - R16
+     - No off state.
+     - Feature
+     - Enable issue (issue 12).
+     - Not built.
+   * - R17
+     - The power-up figure holds for its bench load only.
+     - Datasheet
+     - Hard-block issue (issue 13).
+     - Not built.
+   * - R18
+     - The clamp (MDIS) has no datasheet figure.
+     - Datasheet
+     - Hard-block issue (issue 13).
+     - Not built.
+   * - R19
+     - lean_pass, lean_iref and the top are not drawn.
+     - Process
+     - Hard-block issue (issue 13).
+     - Not built.
+   * - R20
+     - No load, ss_cold: noise 276 uV at 50 pF, ripple amplified near 10 kHz, loop gain
+       back above 0 dB at 10 pF.
+     - Project rows
+     - Rows over 10 to 200 pF at VREF 0.4 and 0.7 V added before the cut; lean_ota at half
+       current halves the crossover (design notes 13.1, 13.2).
+     - Rows pm_cload 67.2 deg, gm_cload 11.4 dB, crossings_cload 1: met.
+       psrr_peak_noload -7.39 dB (ss_cold, 10 pF, VREF 0.4 V) missed and listed; stretch
+       row noise_noload 334 uV missed and listed.
+   * - R21
+     - The trim step shrinks at VREF 0.4 V.
+     - Costs margin
+     - Hard-block issue (issue 13).
+     - Not built.
+   * - R22
+     - Transients are stated at one load and 50 pF.
+     - Datasheet
+     - Hard-block issue (issue 13).
+     - Not built.
+   * - R23
+     - ``make`` failed on a fresh clone when a listed row missed at tt.
+     - Process
+     - ``make`` succeeds with the table and its misses marked, and fails when a row gives
+       no value or signoff sim errs.
+     - ``make`` in the fresh clone of the CI run (README section 4). Both paths were run
+       when the target was written: a bench made to print no value makes ``make`` fail.
+   * - T1
+     - EN rising with VIN up does not restart the reference.
+     - Blocks a row
+     - Enable issue (issue 12).
+     - Not built.
+   * - T2
+     - The only route to 100 nA cut the floors below their design conditions; the built
+       design missed at 10 and 200 pF with no load.
+     - Blocks rows
+     - Cut taken from lean_ota, stage 2 and lean_pass's non-floors; rows at the range's
+       ends; a leak-balance bench.
+     - gm_cload 11.4 dB, crossings_cload 1 (see R20). leak_balance met (see R15).
+   * - T3
+     - The drawn pass device would take CI past 20 minutes.
+     - Process
+     - Hard-block issue (issue 13).
+     - Not built; this change's CI time is in the README.
+
+6 Review of the current-budget change
+-------------------------------------
+
+The change of design notes 7.3 (lean_ota at half current and width, the trim leg and diode,
+the sense at 1/33, MDIS at 60 um, the cascoded leak replica) was given with the
+requirements to one fresh reviewer after it was built; the reviewer did not read the design
+notes. It ran single benches of the sign-off on the extracted core and its own scratch decks
+on the schematics (tt, ss_cold, ff_hot and the fs and sf crossings), but not the whole of
+``signoff run``, the model or noise benches, or mismatch of the leak replica. Its faults and
+what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - C1
+     - iq at ff_hot, VREF 0.7 V: 2785 nA against iq_hot's 2500 nA; the sink took 1.26
+       times MP's leak there.
+     - Project row
+     - The replica's cascode repaired (C3), 21 copies for 24 (design notes 7.6).
+     - Row iq_hot: 2.53 uA, missed and listed with four recorded attempts.
+   * - C2
+     - psrr_peak -9.2 dB (ff_hot, 200 uA), psrr_peak_noload -7.4 dB, psrr_10khz 29.3 dB,
+       none of them listed; G peaks 7.8 dB over VIN at 800 kHz.
+     - Project rows
+     - Listed with three recorded attempts (design notes 13.3). A capacitor from G to VIN,
+       the reviewer's proposal, moves the inner loop as one to VSS does and leaves the
+       peak below 0 dB (13.3).
+     - Rows psrr_peak, psrr_peak_noload, psrr_10khz in signoff/pending.
+   * - C3
+     - fs 70 C, 0.8 V, VREF 0.4 V, no load: VOUT 7.5 mV high with G at VIN; the replica's
+       cascode MPC in triode, the leak bench's surplus 17 nA.
+     - Blocks a row
+     - MNL and MLK on nfet_01v8_lvt 8/4, 21 copies (design notes 7.6); the leak bench at
+       fs 70 C, 0.8 and 1.0 V joins the crossing record.
+     - Leak surplus 232 nA or more at ff and fs 70 C, both supplies, VREF 0.4 and 0.7 V;
+       VOUT 1.2 mV under VREF at fs 70 C, VREF 0.4 V (schematic, design notes 7.6).
+   * - C4
+     - 20 diode units: least trim step 1.751 mV at ss_cold against 1.7; the code range at
+       tt is -31.4 to +29.5 mV.
+     - Costs margin
+     - Not changed: 19 units would put ff_hot's greatest step near 2.44 mV (the reviewer's
+       estimate) against 2.5, so either count leaves about 3 % on one side. The datasheet
+       gives the range per corner.
+     - Rows trim_step_min 1.75 mV, trim_step_max 2.32 mV, trim_step 1.77 to 2.28 mV: met.
+   * - C5
+     - The trim, reg and offset benches read at 2.5 to 3 ms while the loop settles with
+       about 0.43 ms at ss_cold: at code +15 the reading is 1.1 mV short and not still.
+     - Bench
+     - The reg, offset and trim benches read VOUT from 4.5 to 5 ms (was 2.5 to 3 ms). The
+       offset record at ss_cold met the same fault: two of 30 samples were not still at
+       3 ms (``make statistics``).
+     - ``make statistics``: every sample of the offset and trim runs measured at tt,
+       ss_cold and ff_hot; rows trim and offset_sigma in the CI run.
+   * - C6
+     - undershoot_noload reads 213.6 mV (VREF 0.7 V) and 247.1 mV (VREF 0.4 V), worse than
+       the pending list said.
+     - Listing
+     - Pending figures brought up to date.
+     - signoff/pending.
+   * - C7
+     - The release from 200 uA to no load overshoots 68.3 mV (ff_hot, VREF 0.4 V); no row
+       covered it.
+     - Costs margin
+     - The overshoot row runs from no load as well as from 1 uA.
+     - Row overshoot: 73.8 mV at worst (ff_hot, from no load, VREF 0.4 V), met.
+   * - C8
+     - sf 0 C, 0.8 V: lean_ota's tail has 124 mV of VSD, at its 4 U_T + 30 mV floor, and
+       the cascode MC2 120 mV, 4 mV under; no row reads either.
+     - Costs margin
+     - The op bench reads both, under the rows tail_window and casc_window.
+     - Rows tail_window 26.5 mV and casc_window 47.9 mV at worst (ss_cold), met. At sf 0 C,
+       0.8 V they read -0.5 and -4.9 mV, listed (design notes 9.5).

@@ -26,7 +26,7 @@ The regulator is three blocks under `spice/lean_ldo.spice`; lean_ea holds three 
                        lean_stage2: NMOS pair O1 against VBN,      │      VOUT ──┤
                          tail from MP's sense, push-pull ─ G ──────┘  MDIS (VREF)
                        Cc1 5.4 pF O1-VOUT, Cc2 0.5 pF G-VOUT          IMIN (VBN)
-                                                                      leak sink
+                                                                      leak sink 24:1
            VREF ─► M1B's well     VSNS (tied to VOUT at the load) ─► M2B's well  │
  VSS ────────────────────────────────────────────────────────────────────────────┘
 ```
@@ -40,76 +40,84 @@ each corner. The datasheet (`doc/datasheet.md`) gives the characteristics over t
 each figure marked model, schematic or extracted with its run. The design notes
 (`doc/design-notes.md`) hold each design failure with its cause and fix, the review table
 (`doc/design_review.rst`) every review finding with its covering run, and the crossing record
-(`doc/crossings.md`) the rows of ten benches at every corner crossing.
+(`doc/crossings.md`) the rows of eleven benches at every corner crossing.
 
 Where the design departs from the plan's port table: lean_iref has no VTR (the trim unit
 current comes from a leg of lean_ota's tail device inside lean_trim); lean_ota takes VCP for
 its cascoded mirror and lean_trim takes no VCP; stage 2 compares O1 with VBN, so O1 rests
-near VBN rather than a VSG under VIN; lean_pass holds a leak sink (a 1/20 replica of MP at
-VSG = 0 mirrored 20 times onto VOUT) beside MDIS and IMIN. Design notes 2, 3 and 4 give the
-numbers.
+near VBN rather than a VSG under VIN; lean_pass holds a leak sink (one of MP's 20 fingers at
+VSG = 0, cascoded so that its VSD follows MP's, mirrored 24 times onto VOUT) beside MDIS and
+IMIN. Design notes 2, 3, 4 and 7 give the numbers.
 
 ## 2 Results
 
 Worst figure over the sign-off's corners tt (0.9 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot
 (1.0 V, 70 C), VREF 0.7 V and 50 pF unless the row says otherwise. Run: `.ci/run` (`signoff
-run signoff/lean.toml`) in a fresh clone at commit a047568. "Extracted" is lean_ea from its
+run signoff/lean.toml`) in a fresh clone at commit {CI_COMMIT}. "Extracted" is lean_ea from its
 layout (capacitance) with lean_iref and lean_pass from their schematics; "schematic" is a
 block alone from its schematic. The table gives each row, its limit, the worst figure and
 where it falls.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| Quiescent current, no load (iq) | 150 nA | 127 nA | tt | extracted |
-| Quiescent current, stretch | 80 nA | 127 nA, missed | tt | extracted |
-| \|VOUT - VREF\| after trim, 30 samples (trim) | 4 mV | 1.57 mV | ff_hot sample 25 | extracted |
-| Untrimmed offset sigma, 30 samples (offset_sigma) | 9 mV | 1.33 mV | tt | extracted |
-| Untrimmed \|VOUT - VREF\|, VREF 0.4/0.7 V (regulate_tt, regulate) | 5 / 10 mV | 0.08 mV (tt), 0.48 mV | ff_hot | extracted |
-| Load regulation 1 to 200 uA (load_reg) | 6 mV | 0.03 mV | ff_hot | extracted |
-| Line regulation 0.8 to 1.0 V (line_reg) | 5 mV | 0.11 mV | ss_cold | extracted |
-| Phase margin at 1 uA and 200 uA (pm) | 45 deg | 69.6 deg | ff_hot, 200 uA | extracted |
-| Undershoot, 1 to 200 uA in 100 us (undershoot) | 80 mV | 27.9 mV | ss_cold | extracted |
-| Start-up settling, 0.1 and 10 ms ramps (startup) | 5 ms | 0.12 ms | tt, 0.1 ms | extracted |
+| Quiescent current, no load (iq) | 150 nA | 95.5 nA | tt | extracted |
+| Quiescent current, stretch | 80 nA | 95.5 nA, missed | tt | extracted |
+| \|VOUT - VREF\| after trim, 30 samples (trim) | 4 mV | 2.18 mV | ss_cold sample 20 | extracted |
+| Untrimmed offset sigma, 30 samples (offset_sigma) | 9 mV | 2.32 mV | tt | extracted |
+| Untrimmed \|VOUT - VREF\|, VREF 0.4/0.7 V (regulate_tt, regulate) | 5 / 10 mV | 0.09 mV (tt), 0.63 mV | ff_hot | extracted |
+| Load regulation 1 to 200 uA (load_reg) | 6 mV | 0.024 mV | ff_hot | extracted |
+| Line regulation 0.8 to 1.0 V (line_reg) | 5 mV | 0.098 mV | ss_cold | extracted |
+| Phase margin at 1 uA and 200 uA (pm) | 45 deg | 77.3 deg | ff_hot, 200 uA | extracted |
+| Undershoot, 1 to 200 uA in 100 us (undershoot) | 80 mV | 40.3 mV | ff_hot | extracted |
+| Start-up settling, 0.1 and 10 ms ramps (startup) | 5 ms | 0.62 ms | ss_cold, 0.1 ms | extracted |
 | Reference current after start-up (startup_ref) | 0.5 nA min | 3.59 nA | ss_cold | extracted |
-| Output noise 10 Hz to 10 kHz, stretch (noise) | 150 uV | 134 uV | ff_hot | extracted |
-| Model against transistors, 1 to 200 uA (model) | 1 mV | 0.027 mV | ss_cold | extracted |
-| Project: lean_ea's offset with no mismatch, model (offset_systematic) | 4 mV | 0.48 mV | ff_hot | extracted |
-| Project: the model's gain term, 1 to 200 uA (gain_term) | 0.8 mV | 0.020 mV | ff_hot | extracted |
-| Project: phase margin with no load (pm_noload) | 45 deg | 74.0 deg | ff_hot | extracted |
-| Project: gain margin, 0 / 1 uA / 200 uA (gm_loop) | 6 dB | 16.1 dB | ss_cold, no load | extracted |
-| Project: VOUT still with no load (noload_still) | 1 mV | 1.2 uV | ss_cold | extracted |
-| Project: overshoot on release, VREF 0.4/0.7 V (overshoot) | 80 mV | 34.5 mV | ff_hot, VREF 0.4 V | extracted |
-| Project: undershoot from no load (undershoot_noload) | 80 mV | 199 mV, missed | ss_cold | extracted |
-| Project: line step 0.8 to 1.0 V in 10 us (line_step) | 100 mV | 6.7 mV | ff_hot | extracted |
+| Output noise 10 Hz to 10 kHz, stretch (noise) | 150 uV | 143 uV | ff_hot | extracted |
+| Model against transistors, 1 to 200 uA (model) | 1 mV | {MODEL} mV | ff_hot | extracted |
+| Project: lean_ea's offset with no mismatch, model (offset_systematic) | 4 mV | {OFFSYS} mV | ff_hot | extracted |
+| Project: the model's gain term, 1 to 200 uA (gain_term) | 0.8 mV | {GAINTERM} mV | ff_hot | extracted |
+| Project: phase margin with no load (pm_noload) | 45 deg | 79.4 deg | ff_hot | extracted |
+| Project: gain margin, 0 / 1 uA / 200 uA (gm_loop) | 6 dB | 23.0 dB | ss_cold, no load | extracted |
+| Project: phase margin, no load, 10 and 200 pF, VREF 0.4/0.7 V (pm_cload) | 45 deg | 67.2 deg | tt, 200 pF, VREF 0.4 V | extracted |
+| Project: gain margin, no load, 10 and 200 pF, VREF 0.4/0.7 V (gm_cload) | 6 dB | 11.4 dB | ss_cold, 200 pF, VREF 0.4 V | extracted |
+| Project: unity crossings, no load, 10 to 200 pF (crossings_cload) | 1 | 1 | every point | extracted |
+| Project: VOUT still with no load (noload_still) | 1 mV | 0.8 uV | ss_cold | extracted |
+| Project: overshoot on release to 1 uA and to no load, VREF 0.4/0.7 V (overshoot) | 80 mV | 73.8 mV | ff_hot, to no load, VREF 0.4 V | extracted |
+| Project: undershoot from no load (undershoot_noload) | 80 mV | 214 mV, missed | ss_cold | extracted |
+| Project: line step 0.8 to 1.0 V in 10 us (line_step) | 100 mV | 8.1 mV | ff_hot | extracted |
 | Project: folding-node window (fold_window) | 0 mV min | 26.4 mV | ss_cold | extracted |
-| Project: pair-source window (pair_window) | 0 mV min | 75.6 mV | ff_hot, VREF 0.4 V | extracted |
-| Project: mirror window (mirror_window) | 0 mV min | 19.2 mV | ff_hot, VREF 0.4 V | extracted |
-| Project: O1 window (o1_window) | 0 mV min | 9.2 mV | ss_cold, VREF 0.4 V | extracted |
+| Project: pair-source window (pair_window) | 0 mV min | 73.1 mV | ff_hot, VREF 0.4 V | extracted |
+| Project: mirror window (mirror_window) | 0 mV min | 9.8 mV | ff_hot | extracted |
+| Project: O1 window (o1_window) | 0 mV min | 8.0 mV | ss_cold, VREF 0.4 V | extracted |
 | Project: MP drive at G = 0.15 V (mp_drive) | 250 uA min | 261 uA | ss_cold | schematic |
 | Project: lean_iref start-up (iref_start) | 0.5 nA min | 3.59 nA | ss_cold | schematic |
 | Project: lean_iref bias margin (bias_margin) | 0 mV min | 30.4 mV | ff_hot | schematic |
-| Project: trim step, least / greatest (trim_step_min, trim_step_max) | 1.7 / 2.5 mV | 1.76 / 2.32 mV | ss_cold / ff_hot | extracted |
-
-At VREF 0.4 V (design notes 8.7, extracted) the undershoot reads 38.7 mV, the phase margin
-67.2 deg, the no-load gain margin 12.0 dB and the undershoot from no load 236 mV.
+| Project: trim step, least / greatest (trim_step_min, trim_step_max) | 1.7 / 2.5 mV | 1.75 / 2.32 mV | ss_cold / ff_hot | extracted |
+| Project: quiescent current at ff_hot (iq_hot) | 2.5 uA | 2.53 uA, missed | ff_hot | extracted |
+| Project: the sinks' surplus over MP's leak (leak_balance) | 0 nA min | 240 nA | ff_hot, VREF 0.4 V | schematic |
+| Project: least supply rejection, 10 and 200 uA (psrr_peak) | 0 dB min | -9.26 dB, missed | ff_hot, 200 uA | extracted |
+| Project: least supply rejection, no load, 10 to 200 pF (psrr_peak_noload) | 0 dB min | -7.40 dB, missed | ss_cold, 10 pF, VREF 0.4 V | extracted |
+| Project: supply rejection at 10 kHz (psrr_10khz) | 30 dB min | 29.3 dB, missed | ss_cold, 200 uA | extracted |
+| Project: output noise with no load, stretch (noise_noload) | 150 uV | 334 uV, missed | ss_cold, 50 pF, VREF 0.4 V | extracted |
 
 `signoff run signoff/lean_ea.toml` in the same run: DRC clean (the kit's deck and Magic's
-full rules), LVS matched, trim step 1.7 to 2.3 mV a code met at every corner on the extracted
-core, lean_ea 26561 um2 (about 213 by 125 um). The layout is in `doc/plots/lean_ea_layout.png`
-(`make plot`).
+full rules), LVS matched, trim step 1.77 to 2.28 mV a code (band 1.7 to 2.3) at every corner
+on the extracted core, lean_ea 21715 um2 (211 by 103 um). The layout is in
+`doc/plots/lean_ea_layout.png` (`make plot`).
 
 Planted faults (`tests/faults/`, each a patch that the sign-off applies to a copy): the
 start-up injector on a dangling net must fail startup_ref, MP's gate on VIN must fail
-startup, lean_ota's mirror drawn 1.1 : 1 must fail offset_systematic (a model figure), and
-M1B and M2B in one n-well must fail LVS; `signoff run` catches these four. A fifth, stage 2's
-pull-down mirror slipped to 1:3, is aimed at gain_term and is not caught: it cuts lean_ea's
-gain by 5 to 10 dB, which leaves the gain term 13 times under its row (design notes 10.2).
-It is listed open.
+startup, and M1B and M2B in one n-well must fail LVS; `signoff run` catches these three.
+Two aimed at model figures are not caught and are listed open: lean_ota's mirror drawn
+1.1 : 1 (ota_mirror) moves lean_ea's offset with no mismatch to about -2.1 mV against
+offset_systematic's 4 mV since lean_ota was halved (design notes 10.4), and stage 2's
+pull-down mirror slipped to 1:3 (stage2_ratio) cuts lean_ea's gain by 5 to 8 dB, which leaves
+the gain term far under its row (design notes 10.2).
 
-At the corner crossings (`make crossings`, `doc/crossings.md`, outside CI) three more rows
-miss: o1_window -41.8 mV and mirror_window -11.7 mV at fs 70 C 0.8 V, and mp_drive 131 uA
-at sf 0 C 0.8 V; quiescent current reaches 4.9 uA at ff 70 C and 12.5 uA at fs 70 C, MP's
-leak (design notes 9).
+At the corner crossings (`make crossings`, `doc/crossings.md`, outside CI) more rows miss:
+o1_window -46.9 mV and mirror_window -24.4 mV at fs 70 C 0.8 V, mp_drive 131 uA at sf 0 C
+0.8 V, and at sf 0 C 0.8 V a second unity crossing with no load at 10 pF, VREF 0.4 V and the
+tail and MC2 windows 0.5 and 4.9 mV short; quiescent current reaches 2.53 uA at ff 70 C and
+7.58 uA at fs 70 C, 1.0 V, MP's leak (design notes 9).
 
 ## 3 Sign-off
 
@@ -118,8 +126,9 @@ rows locked in `signoff/lean.limits.toml` and `signoff/corners.limits.toml` (cop
 specification's lock) and the project's own rows in `signoff/lean.toml` and
 `signoff/lean_ea.toml`. Only a last line SIGNOFF PASS is signed off. lean_ea's configuration
 (DRC, LVS, extraction, trim step, the one-well fault) ends SIGNOFF PASS. The regulator's
-configuration ends SIGNOFF OPEN: it is not signed off, because the row undershoot_noload and
-the planted case stage2_ratio in `signoff/pending` miss.
+configuration ends SIGNOFF OPEN: it is not signed off, because the rows undershoot_noload,
+iq_hot, psrr_peak, psrr_peak_noload and psrr_10khz and the planted cases ota_mirror and
+stage2_ratio in `signoff/pending` miss.
 
 ## 4 Commands
 
@@ -138,21 +147,30 @@ the planted case stage2_ratio in `signoff/pending` miss.
 `.ci/run` installs what these use (Debian packages, a Python venv with numpy, scipy, pytest
 and matplotlib), checks the EDA tools the machine brings (ngspice, xschem, magic, netgen,
 klayout, signoff) and runs `make test`. A whole CI run (`.ci/run` in a fresh clone, empty
-HOME, 8 cores) took 16 min 53 s at commit a047568, with the model bench and five planted
-faults; `signoff run signoff/lean.toml` is 15 minutes of it (694 s of rows, 227 s of faults).
-The bound is 20 minutes.
+HOME, 8 cores) took {CI_TIME} at commit {CI_COMMIT}, with the model bench and five planted
+faults; `signoff run signoff/lean.toml` is {LEAN_TIME} of it. The bound is 20 minutes. `make` in the
+same clone took {MAKE_TIME} and ended with the table and its misses marked.
 
 ## 5 Open items
 
 `signoff/pending` lists every open item, and CI prints it.
 
-- The undershoot on a load step from no load, 199 mV against 80 mV (236 mV at VREF 0.4 V;
+- The undershoot on a load step from no load, 214 mV against 80 mV (247 mV at VREF 0.4 V;
   three recorded attempts, design notes 4.9): with no load stage 2's tail is a few nA.
-- The quiescent current's stretch goal, 127 nA against 80 nA (shares in design notes 7.1;
-  three recorded attempts on IMIN and the leak sink reach 92 nA at best, 7.2).
-- At the corner crossings: o1_window and mirror_window at fs and sf 70 C 0.8 V, mp_drive at
-  sf 0 C 0.8 V, each with three recorded attempts (design notes 9.2, 9.3). The windows need a
-  change of the drawn lean_ota and of stage 2's reference.
-- The planted fault stage2_ratio is not caught; three slips are recorded (design notes 10.2).
-- VIN ripple between 0.7 and 3.8 MHz reaches VOUT amplified by up to 9 dB, and with VIN up
-  before VREF VOUT rises to about 0.5 V (design notes 11; no row bounds either).
+- The quiescent current at ff_hot, 2.53 uA against the project's 2.5 uA: MP's own leak is
+  the floor, and the sink must keep a margin over it at fs 70 C (four recorded attempts,
+  design notes 7.4 and 7.6).
+- VIN ripple is amplified between 0.7 and 4 MHz with load (-9.3 dB at ff_hot, 200 uA) and
+  near 10 to 20 kHz with no load at ss_cold (-7.4 dB at 10 pF), and the 10 kHz rejection is
+  29.3 dB at ss_cold, 200 uA against 30 dB. The cause is split and three fixes are recorded
+  (design notes 13.3); the one that meets the loaded rows changes lean_ea's drawing and ports.
+- The stretch rows: quiescent current 95.5 nA against 80 nA (design notes 7.5) and the output
+  noise with no load, 334 uV against 150 uV (design notes 13.2).
+- At the corner crossings: o1_window and mirror_window at fs and sf 70 C, mp_drive at sf 0 C
+  0.8 V, and at sf 0 C 0.8 V the no-load loop at 10 pF and the tail and MC2 windows (design
+  notes 9.2, 9.3, 9.5). The windows need a change of the drawn lean_ota and of stage 2's
+  reference.
+- The planted faults ota_mirror and stage2_ratio are not caught (design notes 10.2, 10.4).
+- With VIN up before VREF, VOUT rises to about 0.5 V (design notes 11.2); no row bounds it.
+  The enable (R16, T1) and the regulator drawn whole with its LEF (R17 to R19, R21, R22, T3)
+  are the next two issues.

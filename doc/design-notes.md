@@ -293,6 +293,82 @@ Three attempts cut the two shares of lean_pass, which is schematic only, so lean
 
 IMIN is MP's floor at no load, so each cut lowers g_mP there and with it the no-load gain margin, and stage 2 has less current to slew G from rest. None reaches 80 nA; the closest, 92 nA, leaves the open undershoot row 49 mV worse and the gain margin at 9.7 dB. With the leak sink halved, VOUT still regulates at ff_hot (0.46 mV from VREF) while 3.5 uA of MP's leak flows. The rest of the gap lies in stage 2 (33 nA) and lean_ota (14 nA), inside the drawn block. The design keeps IMIN 12/4 and 20 copies, and the stretch row stays listed.
 
+### 7.3 The cut to under 100 nA (R14, T2)
+
+The floors on VOUT (IMIN and the leak sink) keep the conditions they were sized for, so the current was taken from lean_ota, stage 2 and the parts of lean_pass that are not a floor. The table gives each change.
+
+| Block | Change | Reason |
+|---|---|---|
+| lean_ota | tail of two 8/10 devices (was four), pair 400/1 (was 800/1), every other device at half its width | half the current at the same current density, so every window and the pair's source range stay where they were |
+| lean_trim | leg of eight tail devices in series (was four), diode of 20 units (was 19) | the leg follows the halved tail, and the step stays near 2 mV a code (13.5) |
+| lean_stage2 | sense MPS 12/0.45, 1/33 of MP (was 16/0.45, 1/25) | stage 2's tail copies less of MP's no-load current |
+| lean_pass | MDIS 60/0.55 (was 700/0.55) | its leak at ff 70 C (0.14 uA) is a tenth of MP's own |
+| lean_pass | replica MPL cascoded by MPC (gate on VOUT), sink MNL and MLK on lvt 8/4 with 21 copies (was nfet_01v8 2/1, 20 copies) | MPL's VSD follows MP's at every VOUT, so the sink takes MP's leak and a margin at 70 C and less at tt (7.6) |
+
+The shares were measured once at tt from the device currents of the iq_devices bench (`signoff sim records/statistics.toml iq_devices --corner tt --schematic`, 6 ms settled run, no load). The table gives them beside those of 7.1.
+
+| Share | 7.1 (commit d87ab4c) | Now |
+|---|---|---|
+| lean_iref | 12.9 nA | 12.9 nA |
+| lean_ota | 13.8 nA | 6.8 nA |
+| lean_trim, leg | 0.7 nA | 0.4 nA |
+| lean_stage2 | 33.2 nA | 25.9 nA |
+| MP: IMIN | 36.3 nA | 36.3 nA |
+| MP: leak sink MLK | 18.6 nA | 11.8 nA |
+| MP: MDIS | 10.9 nA | 0.9 nA |
+| replica MPL | 0.9 nA | 0.5 nA |
+| Total | 127.3 nA | 95.5 nA |
+
+IMIN is unchanged, and lean_iref was not cut: halving its VCN and VCP legs needs nfet_01v8_lvt at L 40 um, for which the kit has no bin. On the extracted core the iq row reads 95.5 nA at tt (`signoff run signoff/lean.toml` on the circuit of commit 91f086a, lean_ea extracted, lean_iref and lean_pass schematic; "the run of 7.3" below), against 127.3 nA before.
+
+The cost is matching: the pair and the mirror have half their area, so the untrimmed offset sigma rises from 1.64 to 2.32 mV at tt over 30 samples (row offset_sigma, 9 mV), and a 3 sigma sample needs codes within +-4 where it needed +-3. After trim the regulation error reads 2.18 mV at worst (ss_cold, sample 20; row trim, 4 mV), in the same run.
+
+### 7.4 Current when hot and the leak balance (R15, T2)
+
+The project row iq_hot bounds the current at ff_hot (2.5 uA), where MP alone leaks about 1.8 uA at VSD 0.3 V. Before the cut it read 4.9 uA, and MDIS (lvt 700/0.55 with VOUT across it) and stage 2's tail copying MPS's leak took more than MP's own share. MDIS at 60 um and the sense at 1/33 take most of that away, and with the sink of 7.6 the row reads 2.53 uA (run of 7.3), still over the limit. MP's own leak is returned to VSS by the sink and IMIN, and the sink must exceed it at every corner. The row leak_balance (leak bench: G at VIN, VOUT held at VREF 0.4 V, VIN 1.0 V) reads the sinks' surplus over MP's leak: 240 nA at ff_hot (run of 7.3), and the crossing record adds fs and ff at 70 C with both supplies: 232 nA or more at VREF 0.4 V, 414 nA at fs 70 C, 0.8 V (section 3 of the crossing record).
+
+Each attempt below and in 7.5 was run before the sink's change of 7.6 (24 copies of nfet_01v8 2/1), on scratch copies of the schematic netlists, edited for the attempt and not committed, with one set of commands, all with `--schematic`: `signoff sim signoff/lean.toml iq --corner tt,ff_hot`, `leak --corner ff_hot`, `stb --corner ss_cold --at iload=0 --at vref=0.4 --at cload=10p,50p,200p`, `noise` and `psrr --corner ss_cold --at iload=0`, and `step --corner ss_cold,ff_hot --at istart=0,1u --at vref=0.4`. The table gives the attempts at iq_hot.
+
+| Attempt | iq at tt | iq_hot | Leak balance, ff_hot | Gain margin, 200 pF, no load | Undershoot from 1 uA / from no load | Noise, no load, 50 pF |
+|---|---|---|---|---|---|---|
+| as cut, before 7.6 | 97.2 nA | 2.79 uA | +375 nA | 10.8 dB | 38.4 / 227.6 mV (ss_cold) | 268 uV |
+| sink of 20 copies (was 24) | 94.5 nA | 2.36 uA | -94 nA | 10.8 dB | 61.4 / 425.1 mV (ff_hot, G at VIN) | 268 uV |
+| MP 540/0.5 (265 uA at ss_cold), replica and sense at L 0.5, sink 38 copies | 91.6 nA | 2.34 uA | +729 nA | 7.7 dB | 51.9 / 290.3 mV (ss_cold) | 313 uV |
+| MP 1020/0.5 (232 uA at sf 0 C, 0.8 V), replica and sense at L 0.5, sink 61 copies | 101.1 nA | 3.61 uA | +575 nA | 5.5 dB, under the row | 57.5 / 382.3 mV (ss_cold) | 305 uV |
+
+Fewer sink copies lower the hot current, and MP's leak then exceeds the sinks: G rails at VIN with no load, and a load step from there falls to VSS. MP at 540/0.5 meets iq_hot and every binding row, but its larger gate slows stage 2's drive of G with no load, and the damping that the cut was not to lose goes (noise 268 to 313 uV, least rejection with no load -0.05 to -1.12 dB, gain margin at 200 pF 10.8 to 7.7 dB; 13.2). The last row is the longer MP that the issue asked for, sized for its drive at sf 0 C, 0.8 V with G at 0.15 V: 1020 um reaches 232 uA (about 1100 um would reach 250). It leaks less for its width but needs 2.5 times the width, so iq_hot rises to 3.61 uA, and its gate takes the gain margin at 200 pF under 6 dB. Neither MP was adopted. The sink's change of 7.6 is a fourth attempt, and iq_hot stays listed with its best figure, 2.53 uA.
+
+### 7.5 Attempts at the 80 nA stretch goal after the cut
+
+The attempts below cut stage 2's rest current, the largest share left that is not a floor on VOUT (commands of 7.4). The table gives the current saved and its cost with no load at ss_cold.
+
+| Attempt | iq at tt | Gain margin, 200 pF | Least rejection, 50 pF, VREF 0.7 V | Noise, 50 pF, VREF 0.4 V |
+|---|---|---|---|---|
+| as cut, before 7.6 | 97.2 nA | 10.8 dB | -0.05 dB | 323 uV |
+| stage 2's tail floor of one 1/4 device (was three) | 86.2 nA | 4.9 dB, under the row | -1.17 dB | 385 uV |
+| tail floor of two devices | 91.7 nA | 8.0 dB | -0.78 dB | 353 uV |
+| sense 1/50 of MP (MPS 8/0.45) | 94.2 nA | 10.0 dB | -0.84 dB | 333 uV |
+| MP 540/0.5 (7.4) | 91.6 nA | 7.7 dB | -1.12 dB | 354 uV |
+
+Every cut of stage 2's rest current lowers the conductance and drive at G that damp the no-load loop (13.2), and the floor of one device fails gm_cload. None reaches 80 nA. The stretch row stays listed at 95.5 nA (with the sink of 7.6), and 91.6 nA is the lowest figure of a cut that keeps every binding row, at the cost above.
+
+### 7.6 The leak replica's cascode in triode when hot (fresh review F3)
+
+The fresh review of the cut found that at fs 70 C, 0.8 V, VREF 0.4 V with no load VOUT stood 7.5 mV above VREF with G at VIN, and the leak bench there read a surplus of only 17 nA. Cause: the sink's diode MNL (nfet_01v8 2/1) needs 455 to 568 mV of VGS at the replica's current when hot, which puts NL above VOUT at 0.4 V, so the cascode MPC (gate on VOUT) has 6 to 22 mV of VSD and runs in triode. MPL then sees less VSD than MP, reads 0.80 to 0.92 of MP's leak per finger, and the 24:1 sink falls short at fs and runs 26 % over at ff, VREF 0.7 V, which is part of iq_hot. Fix: MNL and MLK on nfet_01v8_lvt 8/4, so that NL stays below VOUT and MPC saturates, and 21 copies for 24. The table gives the candidates (`signoff sim records/crossings.toml leak --corner ff_hot,fs_hot_hi,fs_hot_lo,ff_hot_lo --at vref=0.4,0.7 --schematic` and the same for iq at tt, ff_hot and fs 70 C), with the least surplus of the leak bench over those corners and VREF 0.4 and 0.7 V.
+
+| Sink | Least surplus | iq at tt | iq_hot | VOUT - VREF, no load, fs 70 C, VREF 0.4 V |
+|---|---|---|---|---|
+| nfet_01v8 2/1, 24 copies (7.3) | 17 nA (fs 70 C, 0.8 V) | 97.2 nA | 2.79 uA | +7.5 mV (0.8 V), -0.9 mV (1.0 V) |
+| lvt 8/2, 24 copies | 576 nA | 98.8 nA | 3.00 uA | -1.3 mV |
+| lvt 8/2, 21 copies | 267 nA | 96.6 nA | 2.65 uA | -1.3 mV |
+| lvt 8/2, 20 copies | 77 nA (fs 70 C, 1.0 V) | 95.9 nA | 2.53 uA | +6.7 mV (1.0 V) |
+| lvt 8/2, 19 copies | -311 nA | 95.1 nA | 2.42 uA | +20.6 mV, +30.2 mV: G at VIN |
+| lvt 8/4, 21 copies (built) | 232 nA (ff 70 C, 0.8 V) | 95.5 nA | 2.53 uA | -1.2 mV |
+| lvt 8/4, 22 copies | 333 nA | 96.2 nA | 2.64 uA | -1.3 mV |
+| lvt 8/8, 21 copies | 210 nA | 95.5 nA | 2.51 uA | -1.0 mV |
+
+A surplus under about 100 nA is not enough, as the loop holds G a little below VIN. The replica now tracks MP at both VREF, but the sink must keep that margin at fs 70 C, VREF 0.4 V, where MP leaks 9 uA, so each copy is 430 nA there, and iq_hot at ff_hot, VREF 0.7 V stays over its 2.5 uA (2.53 uA built, 2.51 uA at best). This is a fourth recorded attempt at iq_hot. lvt 8/4 was chosen over 8/8 for its larger surplus and half the area.
+
 ## 8 Layout of lean_ea
 
 The notes of this section come from the three drawings of lean_ea (`layout/lean_ea.tcl`, run by `make layout`): the first drawing of the first-cut leaves, the redrawing for the repaired leaves, and the drawing for lean_ota at half current and the trim leg of eight devices that is committed now. Each was judged by `signoff run signoff/lean_ea.toml` (DRC, LVS, the one-well fault and the trim step row on the extracted core).
@@ -352,20 +428,20 @@ In the third drawing, MCL drawn as two fingers of 16 um moved stage 2's 2/2 row 
 
 ## 9 Corner crossings
 
-`make crossings` runs the op, iref_op, pass, iq, reg, line, load, step, stb and linestep benches at the sign-off's three corners and at the crossings the ranges allow (ss and ff at both supplies and both temperatures, sf and fs at 0.8 V and both temperatures, tt at 0 C and 70 C, the passives low at ss_cold and high at ff_hot), and records its table in `doc/crossings.md` with the commit it ran on. lean_ea runs extracted, lean_iref and lean_pass from their schematics. Of the rows these benches judge, all hold at every crossing but those below, each listed in `signoff/pending`; startup, offset and trim are not run at the crossings.
+`make crossings` runs the op, iref_op, pass, iq, leak, reg, line, load, step, stb and linestep benches at the sign-off's three corners and at the crossings the ranges allow (ss and ff at both supplies and both temperatures, sf and fs at 0.8 V and both temperatures, fs at 1.0 V and 70 C, tt at 0 C and 70 C, the passives low at ss_cold and high at ff_hot), and records its table in `doc/crossings.md` with the commit it ran on. lean_ea runs extracted, lean_iref and lean_pass from their schematics. Of the rows these benches judge, all hold at every crossing but those below, each listed in `signoff/pending`; startup, offset and trim are not run at the crossings.
 
 ### 9.1 Quiescent current when hot
 
-The iq row holds at tt and 27 C alone; the iq bench runs at every crossing. The table gives the current from VIN with no load, read from each crossing's iq run of `make crossings`.
+The iq row holds at tt and 27 C alone; the iq bench runs at every crossing. The table gives the current from VIN with no load, read from each crossing's iq run of `make crossings` (after the cut of 7.3 and the sink of 7.6; the figures before the cut stand in brackets).
 
 | Crossing | iq | Crossing | iq |
 |---|---|---|---|
-| tt 27 C 0.9 V | 127 nA | tt 0 C / 70 C | 86 nA / 702 nA |
-| ss 0 C 0.8 / 1.0 V | 68 / 73 nA | ss 70 C 0.8 / 1.0 V | 153 / 161 nA |
-| ff 0 C 0.8 / 1.0 V | 155 / 166 nA | ff 70 C 0.8 / 1.0 V | 4.42 / 4.94 uA |
-| sf 0 C / 70 C, 0.8 V | 74 / 117 nA | fs 0 C / 70 C, 0.8 V | 397 nA / 12.5 uA |
+| tt 27 C 0.9 V | 96 nA (127) | tt 0 C / 70 C | 75 / 342 nA (86 / 702) |
+| ss 0 C 0.8 / 1.0 V | 60 / 65 nA (68 / 73) | ss 70 C 0.8 / 1.0 V | 100 / 111 nA (153 / 161) |
+| ff 0 C 0.8 / 1.0 V | 105 / 119 nA (155 / 166) | ff 70 C 0.8 / 1.0 V | 1.85 / 2.53 uA (4.42 / 4.94) |
+| sf 0 C / 70 C, 0.8 V | 67 / 94 nA (74 / 117) | fs 0 C / 70 C, 0.8 V | 198 nA / 5.51 uA (397 nA / 12.5 uA) |
 
-Above 200 nA the current is MP's leak at VSG = 0 (lvt 400/0.45), which the leak sink and IMIN return to VSS; it is largest at fs, where the kit's lvt PMOS leaks more than at ff. VOUT stays within the regulate row there (0.97 mV at fs 70 C, 0.8 V).
+Above 200 nA the current is MP's leak at VSG = 0 (lvt 400/0.45), which the leak sink and IMIN return to VSS; it is largest at fs, where the kit's lvt PMOS leaks more than at ff (7.58 uA at fs 70 C, 1.0 V). The leak sink's surplus over MP's leak is 232 nA or more at ff and fs 70 C, both supplies and both VREF, and 27 nA or more at every crossing (section 3 of the crossing record).
 
 ### 9.2 Cascode windows at 0.8 V and 70 C
 
@@ -382,6 +458,8 @@ The levels behind the misses were read with the op bench at the failing crossing
 
 Raising VCP mends MLC2 at fs 70 C but moves X1 by 3 mV for 58 mV: X1 cannot rise above ND, so ML1's VSD cannot exceed ML's own VSG, and X1 stops 133 mV under VIN against the 148 mV that the mirror row asks for (ND itself was not probed). Lowering VCN mends MC1 at sf 70 C but takes the fold margin at 0 C below zero. No setting of VCP and VCN meets all three rows. The mirror row needs ML's VSG raised (a narrower or longer ML in lean_ota), which changes the drawn block, and O1's rest needs a reference that tracks the PMOS side. Both are left for a change of lean_ota and lean_stage2 with its own review; the rows stay listed.
 
+After the cut of 7.3 the same rows read worse, and no run has split why: o1_window -46.9 mV at fs 70 C, 0.8 V, -35.4 mV at sf 70 C, -5.0 mV at fs 0 C and -1.8 mV at ss 70 C, 0.8 V, and mirror_window -24.4 mV at fs 70 C, 0.8 V and -22.4 mV at 1.0 V (`make crossings`, extracted). At fs 70 C, 0.8 V, VREF 0.4 V the op bench reads X1 676 mV, X2 547 mV, O1 446 mV and FN 211 mV, so ML1 has 124 mV of VSD against 148 mV. No attempt was made after the cut; the rows stay listed with the attempts above.
+
 ### 9.3 MP drive at sf 0 C, 0.8 V
 
 MP carries 131 uA with its gate at 0.15 V at sf 0 C, 0.8 V (row mp_drive, 250 uA), against 261 uA at ss_cold: the kit's lvt PMOS is weakest at sf. The regulator still delivers 200 uA there (load_reg 0.04 mV), with G below 0.15 V. Three sizes of MP were tried. The table gives MP alone (kit models, its drive at sf 0 C, 0.8 V with G at 0.15 V and VSD 0.1 V, its leak at tt 27 C with VSG = 0 and VOUT 0.7 V) and, for the size that meets the drive, the whole regulator with the leak replica MPL scaled with it (`signoff sim signoff/lean.toml iq stb step` at tt and ss_cold, lean_ea extracted).
@@ -397,7 +475,11 @@ Only the 800 um device meets the drive inside the iq row, and it doubles G's cap
 
 ### 9.4 Undershoot from no load at the low passives
 
-The undershoot from no load reads 206 mV at ss_cold with the passives low, the worst crossing of the row that is already open (4.9).
+The undershoot from no load reads 206 mV at ss_cold with the passives low, the worst crossing of the row that is already open (4.9); after the cut of 7.3 it reads 225 mV there (`make crossings`, extracted).
+
+### 9.5 New misses at sf 0 C, 0.8 V after the cut
+
+Two more rows miss at sf 0 C, 0.8 V since the cut of 7.3. With no load, 10 pF and VREF 0.4 V the loop gain comes back above 0 dB after its first unity crossing, so crossings_cload reads 3 and pm_cload -137 deg at the later crossings, while the gain margin is 19.7 dB (`make crossings`, extracted); it is the shape that 11.3 found at ss_cold, 5 pF before the cut, and every other crossing and capacitance has one crossing. The fresh review's rows for lean_ota's tail and the diode-side cascode MC2 (tail_window and casc_window, review finding C8) read -0.5 and -4.9 mV there at VREF 0.7 V (`signoff sim records/crossings.toml op --corner sf_cold_lo,ss_cold,tt,ff_hot,fs_hot_lo --at vref=0.4,0.7`, extracted): the tail has 123 mV of VSD and MC2 119 mV against 124 mV. Both rows hold at the sign-off corners (26.5 and 47.9 mV at ss_cold). No attempt has been made at either; both are listed.
 
 ## 10 Model
 
@@ -419,11 +501,19 @@ The planned circuit fault was a stage-2 mirror ratio slip that cuts loop gain. T
 | MT 40 um for 4 um (tail mirror 10:1 for 1:1) | tt, ss_cold | unchanged | under 2 uV | |
 | MDN slip as planted, extracted | tt / ss_cold / ff_hot | 94.4 to 89.2 / 96.8 to 91.3 / 81.6 to 71.5 dB | | |
 
-Every device of stage 2 runs in weak inversion, where a stage's gain is g_m r_o = V_A / (n U_T) whatever its current, so a ratio slip moves only the balance point of the stage-2 pair (n U_T ln 9, about 75 mV on O1) and, through lean_ota's gain, a few tens of uV of offset. The planted slip raises the model's gain term from 0.005 to 0.010 mV at tt and from 0.019 to 0.062 mV at ff_hot, 13 times under the gain_term row's 0.8 mV. It stays in `signoff run` as a listed miss. The circuit fault that moves a model figure and is caught is a mirror ratio slip one stage earlier: lean_ota's ML2A and ML2B drawn 11 um against 10 um move the offset with no mismatch to -5.5 mV at tt (extracted), which the offset_systematic row (4 mV) fails.
+Every device of stage 2 runs in weak inversion, where a stage's gain is g_m r_o = V_A / (n U_T) whatever its current, so a ratio slip moves only the balance point of the stage-2 pair (n U_T ln 9, about 75 mV on O1) and, through lean_ota's gain, a few tens of uV of offset. Before the cut of 7.3 the planted slip raised the model's gain term from 0.005 to 0.010 mV at tt and from 0.019 to 0.062 mV at ff_hot, 13 times under the gain_term row's 0.8 mV. It stays in `signoff run` as a listed miss. The circuit fault aimed at a model figure is a mirror ratio slip one stage earlier: lean_ota's ML2A and ML2B drawn 11 um against 10 um moved the offset with no mismatch to -5.5 mV at tt (extracted), which the offset_systematic row (4 mV) failed until the cut of 7.3 (10.4).
+
+### 10.4 The mirror fault is no longer caught after the cut
+
+With lean_ota at half width the planted slip ota_mirror draws ML2A and ML2B 5.5 um against 5 um, the same 1.1 : 1 as before. `signoff run signoff/lean.toml` on the circuit of commit 30c93c7 (before 7.6, which does not touch lean_ea) reports it not caught: on the patched copy the model bench reads lean_ea's offset with no mismatch at -2.12 mV at tt, -2.55 mV at ss_cold and -2.02 mV at ff_hot (extracted), against 0.07 to 0.63 mV unpatched and -5.5 mV for the same slip before the cut, so offset_systematic (4 mV) holds. The schematic of the patched copy reads -2.12 mV at tt as well (`signoff sim signoff/lean.toml model --corner tt --schematic`), so the layout is not the cause. No run has split why the mirror's share of the offset fell to less than half. A second slip was tried in its place, MN2A and MN2B (one side's fold sinks) drawn 8 or 14 um against 7 um, and the layout script could not draw either (the 14 um devices run into channel 2, the 8 um row shorts VBN to the substrate), so no planted case was added. ota_mirror stays in `signoff run` as a listed miss, and no caught circuit fault now moves a model figure.
 
 ### 10.3 Model noise against the noise bench
 
 lean_ea's input noise referred open loop rises above about 200 Hz as lean_ota's gain falls, which is not VOUT's noise in closed loop. The model fits the white floor and 1/f corner from 10 Hz to the loop's crossover only and rolls the output off there (a single pole at the crossover, read as the unity crossing of O1's gain with Cc1 to an ac ground). At tt it gives 104 uV from 10 Hz to 10 kHz against 124 uV from the noise bench (extracted core). No run split the 20 uV difference by frequency.
+
+### 10.5 The model bench's gate span reached VIN when hot
+
+With the leak sink of 7.6 the sinks' surplus over MP's leak at ff_hot, VREF 0.7 V fell from 647 to 427 nA, and G at no load moved to 10.5 mV under VIN. The model bench searches lean_ea's input for the ends of the gate span, which reached 10 mV past the no-load level, so its upper end sat at VIN itself; stage 2's pull-up cannot take G there, and `signoff run signoff/lean.toml` stopped the model bench at ff_hot ("lean_ea's output never reaches its level within 12 mV of 0 mV (input_high)"). The model, offset_systematic and gain_term rows gave no value there, and both circuit faults aimed at them read as unable to catch anything. Fix: the span's upper end stops halfway between G at no load and VIN when that is closer than the 10 mV margin (`lean/model.py`). `signoff sim signoff/lean.toml model --corner tt,ss_cold,ff_hot` then reads the agreement 0.36 mV, the offset 0.63 mV and the gain term 0.054 mV at worst, all at ff_hot.
 
 ## 11 Findings of the datasheet's records
 
@@ -433,11 +523,11 @@ lean_ea's input noise referred open loop rises above about 200 Hz as lean_ota's 
 
 ### 11.2 VOUT with VIN up and VREF at 0 V
 
-With VIN ramped first and VREF held at 0 V, VOUT rises to about 0.5 V during VIN's ramp (502 mV at tt, 427 mV at ff_hot) and falls back to 0.2 to 47 mV before VREF arrives. No run split the cause; with VREF at 0 V, M1B's well sits at VSS, far below lean_ea's input range, so the loop is not expected to hold VOUT there. VOUT never exceeds 0.7 V, and it settles within 1.2 ms of VREF's arrival. The datasheet states the order of power-up.
+With VIN ramped first and VREF held at 0 V, VOUT rises to about 0.5 V during VIN's ramp (502 mV at tt, 427 mV at ff_hot) and falls back to 0.2 to 47 mV before VREF arrives. No run split the cause; with VREF at 0 V, M1B's well sits at VSS, far below lean_ea's input range, so the loop is not expected to hold VOUT there. VOUT never exceeds 0.7 V, and it settles within 1.2 ms of VREF's arrival. The datasheet states the order of power-up. After the cut of 7.3 (MDIS at 60 um) `make dynamics` reads a peak of 459 to 535 mV and 21.5 to 177 mV at VREF's arrival (177 mV at ff_hot), with settling within 2.2 ms.
 
 ### 11.3 5 pF with no load at ss_cold
 
-At 5 pF, no load, ss_cold the loop gain peaks back above 0 dB near 27 kHz, so the stb bench counts three unity crossings and reads -132 deg at the later ones. Measured from -180 deg they are at least 72 deg away, and the iq bench at that point finds VOUT still (1.2 uV peak to peak). The datasheet gives 10 pF as the least load capacitance.
+At 5 pF, no load, ss_cold the loop gain peaks back above 0 dB near 27 kHz, so the stb bench counts three unity crossings and reads -132 deg at the later ones. Measured from -180 deg they are at least 72 deg away, and the iq bench at that point finds VOUT still (1.2 uV peak to peak). The datasheet gives 10 pF as the least load capacitance. After the cut of 7.3 the loop crosses 0 dB once at 5 pF with no load at every sign-off corner and both VREF (`make dynamics`, extracted; 13.1).
 
 ## 12 Leaf schematics drawn by hand
 
@@ -457,3 +547,47 @@ for cell in lean_stage2 lean_trim; do diff <(norm old/$cell.spice) <(norm build/
 ### 12.2 The same devices in another order moved the trim step figures
 
 The first drawn sheets held the same devices grouped in another order, and the trim step bench at tt moved offset0_mv from -0.0565 to -0.0666 mV and step_min_mv from 1.9468 to 1.9483 mV (the regulation error and mean step did not move). Cause: xschem writes the instances in the order of the file, and ngspice numbers the nodes, and so orders its matrix, after the order of the devices. The 34 ms transient does not repeat to these digits across such a change, while renaming the devices alone moved nothing. Fix: the instances stand in the files in the typed-out order (bus instances counting up), so the netlists are the old ones line for line apart from the names above. `signoff sim signoff/lean.toml reg trimstep --corner tt --schematic` then prints the same figures as before (step 1.9642 mV, regulation error 0.0672 and 0.0808 mV), and `signoff extract signoff/lean_ea.toml lean_ea` matches the layout uniquely.
+
+## 13 The loop with no load, and supply ripple
+
+### 13.1 The no-load loop at the ends of the load capacitance range (R20, T2)
+
+Before the cut the built design missed at ss_cold, VREF 0.4 V, no load: 4.7 dB of gain margin at 200 pF, and at 10 pF the loop gain came back above 0 dB (three unity crossings). The rows pm_cload, gm_cload and crossings_cload were added first, at no load, 10 and 200 pF (and 50 pF for the crossings), VREF 0.4 and 0.7 V, every corner. With no load the gain margin is set by the outer loop's crossover against MP's output pole g_mP/C_L (4.6), which falls with C_L. lean_ota at half current halves the pair's g_m and so the crossover (473 Hz at ss_cold), which gives that pole twice the room: the gain margin at 200 pF, ss_cold, VREF 0.4 V rose from 5.3 to 10.8 dB on the schematic (`signoff sim signoff/lean.toml stb --corner ss_cold --at iload=0 --at vref=0.4 --at cload=10p,50p,200p --schematic`), and the loop has one unity crossing at 10, 50 and 200 pF. On the extracted core (run of 7.3) gm_cload reads 11.4 dB at worst, pm_cload 67.2 deg and crossings_cload 1 at every corner, so the datasheet's range of 10 to 200 pF stands.
+
+### 13.2 Damping with no load (R20)
+
+With no load MP's g_m is that of IMIN alone, and the pole pair that MP's output and G form is lightly damped at ss_cold: the output impedance peaks with a Q near 5 between 5 and 20 kHz, where the loop gain has fallen to a few dB. The peak shows as output noise (268 uV at ss_cold, VREF 0.7 V, 50 pF on the schematic, 334 uV at worst on the extracted core at VREF 0.4 V) and as a dip in the rejection of VIN ripple (-0.05 dB at 10 kHz with 50 pF, VREF 0.7 V, and -5.5 dB at 18.8 kHz with 10 pF, VREF 0.4 V, schematic; -7.4 dB at 17.8 kHz extracted). The cut left the damping about where it was: noise 259 to 268 uV and least rejection -0.09 to -0.05 dB at ss_cold, VREF 0.7 V, 50 pF (schematic runs of the noise and psrr benches, `--at iload=0`, before and after).
+
+The damping was studied on scratch copies of the schematic netlists with an output impedance deck and the noise, psrr and stb benches at ss_cold with no load; the figures of that study were not kept, and its findings are these. A larger Cc2 lowers the Q at 10 to 50 pF but costs rejection with no load and gain margin at 200 pF. A capacitor from G to VIN does worse. Without Cc2 the rejection with no load is mended, but the Q at 10 pF rises to about 17. Stage 2's conductance at G, which its rest current sets, gives part of the damping, which is why every cut of that current in 7.5 raised the noise. No change kept every binding row and met the noise stretch row or psrr_peak_noload, and both stay listed.
+
+### 13.3 Supply ripple near 1 MHz (R13)
+
+VOUT amplified VIN ripple between 0.7 and 4 MHz with load (11.1). The cause was split on the schematic of the design before the cut, with a voltage injected in series with Cc1 at O1 and with VIN's ripple applied to one group of connections at a time (scratch decks, not committed). The findings:
+
+- Above the outer loop's crossover Cc1 ties O1 to VOUT, so O1, stage 2, G, MP, VOUT and Cc1 form a loop of their own, which the stb bench does not see. Its crossover falls on each peak, with 14 deg of phase margin at tt, 10 uA (841 kHz) and 22 deg at ff_hot, 200 uA. Stage 2 drives G with 8.7 uS against g_mP of 197 uS at tt, 10 uA, and a damped inner pair would want Cc2 near 4.4 pF against 0.51 pF drawn. The mirror nodes of stage 2 (NA1, NB3) add 10 to 20 deg of lag.
+- At the peak the ripple enters through MP's own source and well (109 % of VOUT's ripple at tt, 10 uA); the tail sense takes 14 % off, and stage 2's mirrors and the bias lines add or remove a few per cent. The tail is not the cause: held at its DC level, it leaves the peak 0.7 dB deeper.
+- A capacitor from G to VIN moves the loop as one to VSS does and shifts only the feedthrough. Cc2 removed mends tt and ff_hot but leaves 5.6 deg at ss_cold, 200 uA, where MP at 0.1 V of dropout needs Cc2.
+- With Cc2 holding G to VOUT, MP works as a source follower between the loop's crossover and its output pole, so even a damped loop reads near 0 dB: Cc2 at 5.4 pF gives 67 to 87 deg and still -0.3 to -0.7 dB. What lifts the plateau is a current into G in proportion to dVIN/dt.
+
+The fix that follows is a cascode MDC (nfet_01v8_lvt 6/0.5, gate VCN) between stage 2's pull-down MDN and G, with CFF (MIM, 1 pF) from VIN into the cascode's source ND, and Cc2 at 1.8 pF. Three attempts, each run on the design of 7.3 (schematic, scratch copies of the netlists, `signoff sim signoff/lean.toml psrr --corner tt,ss_cold,ff_hot --at iload=10u,200u`, the same with `--at iload=0 --at cload=10p,50p,200p --at vref=0.4,0.7`, stb at no load over the capacitance range, and step), give the table below.
+
+| Attempt | psrr_peak (10 and 200 uA, 50 pF) | psrr_10khz | psrr_peak_noload | gm_cload | Undershoot / overshoot |
+|---|---|---|---|---|---|
+| as cut, before 7.6 | -7.66 dB (ff_hot, 200 uA) | 29.0 dB (ss_cold, 200 uA) | -5.47 dB (ss_cold, 10 pF, VREF 0.4 V) | 10.8 dB | 49.0 / 49.5 mV |
+| MDC and CFF 1 pF, Cc2 1.8 pF | +0.12 dB (ss_cold, 200 uA) | 30.8 dB | -2.41 dB (ss_cold, 200 pF, VREF 0.4 V) | 2.9 dB, under the row | 57.9 / 55.2 mV |
+| the same with Cc1 9 pF (was 5.4) | +0.12 dB (ss_cold, 200 uA) | 30.6 dB | -1.02 dB (ss_cold, 10 pF, VREF 0.4 V) | 7.1 dB | 57.9 / 54.7 mV; at ss_cold, VREF 0.7 V VOUT had not settled when the step began |
+| Cc2 5.4 pF alone | -0.70 dB (ff_hot, 200 uA) | 21.1 dB (ss_cold, 10 uA) | -12.2 dB (ss_cold, 200 pF, VREF 0.4 V) | 2.3 dB, under the row | 56.7 / 57.2 mV |
+
+The cascode with CFF meets psrr_peak and psrr_10khz, but Cc2 at 1.8 pF takes the no-load gain margin at 200 pF under 6 dB. A larger Cc1 gives it back (7.1 dB) and leaves the no-load rejection at -1.0 dB, still a miss. That version slows the outer loop to 0.6 times its crossover, so the step bench's 2 ms before the step is too short at ss_cold, VREF 0.7 V (VOUT 9 mV low and still moving), and it adds a port (VCN) to lean_stage2 and 4.9 pF of MIM to lean_ea, which is a change of the drawn block and of its architecture. It is kept as the candidate for a later change with its own review and layout, and psrr_peak, psrr_10khz and psrr_peak_noload stay listed with these attempts. The runs were made before the leak sink's change of 7.6, which does not touch stage 2.
+
+The pending list gives these attempts' best figures for each row.
+
+### 13.4 A slower loop against the benches' windows
+
+Half the tail current halves the outer loop's bandwidth, so VOUT settles slower after a change of load, line or code: at ss_cold a 2 mV code step settles with a time constant near 0.4 ms, and after start-up VOUT stands 1.0 mV from its final value at 2 ms (0.39 mV before). The load and line benches read levels that had not settled when each level was held 1 ms. Fix: the load, line and trim step benches hold each level or code 2 ms, and read the last 0.2 ms of each. load_reg then reads 0.003 to 0.022 mV and line_reg 0.05 to 0.10 mV, as before the cut.
+
+The first crossing record after the cut found two more. At sf, 0.8 V VOUT rises from start-up at about 0.2 V/ms and at 70 C overshoots by 22 mV near 1.85 ms, so the step and linestep benches, whose events began at 2 ms, found VOUT still moving and printed nothing at sf 0 C and 70 C, and reg printed nothing at sf 70 C, 0.8 V, VREF 0.7 V (`make crossings`). The offset record missed two of 30 samples at ss_cold the same way (`make statistics`), which the fresh review had foreseen (C5). Fix: the reg, offset and trim benches read from 4.5 to 5 ms, and the load and line steps begin at 4 ms. At tt the step figures move by less than 0.1 mV (`signoff sim signoff/lean.toml step linestep --corner tt`).
+
+### 13.5 Trim diode of 20 units
+
+The trim's unit current comes from a leg of the tail's own device into a diode of units (R1). With lean_ota's tail halved the leg is eight tail devices in series (was four), so the leg follows the tail. The diode holds 20 units (was 19, the twentieth drawn in the unit array's spare slot), which sets the step near 2 mV a code: trim_step reads 1.77 to 2.28 mV a code on the extracted core (`signoff run signoff/lean_ea.toml`), and 1.75 to 2.32 mV from code to code in the regulator (run of 7.3), inside 1.7 to 2.5 mV.
