@@ -53,7 +53,7 @@ IMIN. Design notes 2, 3, 4 and 7 give the numbers.
 
 Worst figure over the sign-off's corners tt (0.9 V, 27 C), ss_cold (0.8 V, 0 C) and ff_hot
 (1.0 V, 70 C), VREF 0.7 V and 50 pF unless the row says otherwise. Run: `.ci/run` (`signoff
-run signoff/lean.toml`) in a fresh clone at commit {CI_COMMIT}. "Extracted" is lean_ea from its
+run signoff/lean.toml`) in a fresh clone at commit ad87707. "Extracted" is lean_ea from its
 layout (capacitance) with lean_iref and lean_pass from their schematics; "schematic" is a
 block alone from its schematic. The table gives each row, its limit, the worst figure and
 where it falls.
@@ -62,9 +62,9 @@ where it falls.
 |---|---|---|---|---|
 | Quiescent current, no load (iq) | 150 nA | 95.5 nA | tt | extracted |
 | Quiescent current, stretch | 80 nA | 95.5 nA, missed | tt | extracted |
-| \|VOUT - VREF\| after trim, 30 samples (trim) | 4 mV | 2.18 mV | ss_cold sample 20 | extracted |
-| Untrimmed offset sigma, 30 samples (offset_sigma) | 9 mV | 2.32 mV | tt | extracted |
-| Untrimmed \|VOUT - VREF\|, VREF 0.4/0.7 V (regulate_tt, regulate) | 5 / 10 mV | 0.09 mV (tt), 0.63 mV | ff_hot | extracted |
+| \|VOUT - VREF\| after trim, 30 samples (trim) | 4 mV | 2.07 mV | ff_hot sample 2 | extracted |
+| Untrimmed offset sigma, 30 samples (offset_sigma) | 9 mV | 2.31 mV | tt | extracted |
+| Untrimmed \|VOUT - VREF\|, VREF 0.4/0.7 V (regulate_tt, regulate) | 5 / 10 mV | 0.08 mV (tt), 0.63 mV | ff_hot | extracted |
 | Load regulation 1 to 200 uA (load_reg) | 6 mV | 0.024 mV | ff_hot | extracted |
 | Line regulation 0.8 to 1.0 V (line_reg) | 5 mV | 0.098 mV | ss_cold | extracted |
 | Phase margin at 1 uA and 200 uA (pm) | 45 deg | 77.3 deg | ff_hot, 200 uA | extracted |
@@ -72,9 +72,9 @@ where it falls.
 | Start-up settling, 0.1 and 10 ms ramps (startup) | 5 ms | 0.62 ms | ss_cold, 0.1 ms | extracted |
 | Reference current after start-up (startup_ref) | 0.5 nA min | 3.59 nA | ss_cold | extracted |
 | Output noise 10 Hz to 10 kHz, stretch (noise) | 150 uV | 143 uV | ff_hot | extracted |
-| Model against transistors, 1 to 200 uA (model) | 1 mV | {MODEL} mV | ff_hot | extracted |
-| Project: lean_ea's offset with no mismatch, model (offset_systematic) | 4 mV | {OFFSYS} mV | ff_hot | extracted |
-| Project: the model's gain term, 1 to 200 uA (gain_term) | 0.8 mV | {GAINTERM} mV | ff_hot | extracted |
+| Model against transistors, 1 to 200 uA (model) | 1 mV | 0.032 mV | ff_hot | extracted |
+| Project: lean_ea's offset with no mismatch, model (offset_systematic) | 4 mV | 0.63 mV | ff_hot | extracted |
+| Project: the model's gain term, 1 to 200 uA (gain_term) | 0.8 mV | 0.054 mV | ff_hot | extracted |
 | Project: phase margin with no load (pm_noload) | 45 deg | 79.4 deg | ff_hot | extracted |
 | Project: gain margin, 0 / 1 uA / 200 uA (gm_loop) | 6 dB | 23.0 dB | ss_cold, no load | extracted |
 | Project: phase margin, no load, 10 and 200 pF, VREF 0.4/0.7 V (pm_cload) | 45 deg | 67.2 deg | tt, 200 pF, VREF 0.4 V | extracted |
@@ -88,6 +88,8 @@ where it falls.
 | Project: pair-source window (pair_window) | 0 mV min | 73.1 mV | ff_hot, VREF 0.4 V | extracted |
 | Project: mirror window (mirror_window) | 0 mV min | 9.8 mV | ff_hot | extracted |
 | Project: O1 window (o1_window) | 0 mV min | 8.0 mV | ss_cold, VREF 0.4 V | extracted |
+| Project: lean_ota's tail window (tail_window) | 0 mV min | 26.5 mV | ss_cold | extracted |
+| Project: MC2 cascode window (casc_window) | 0 mV min | 47.9 mV | ss_cold | extracted |
 | Project: MP drive at G = 0.15 V (mp_drive) | 250 uA min | 261 uA | ss_cold | schematic |
 | Project: lean_iref start-up (iref_start) | 0.5 nA min | 3.59 nA | ss_cold | schematic |
 | Project: lean_iref bias margin (bias_margin) | 0 mV min | 30.4 mV | ff_hot | schematic |
@@ -147,9 +149,11 @@ stage2_ratio in `signoff/pending` miss.
 `.ci/run` installs what these use (Debian packages, a Python venv with numpy, scipy, pytest
 and matplotlib), checks the EDA tools the machine brings (ngspice, xschem, magic, netgen,
 klayout, signoff) and runs `make test`. A whole CI run (`.ci/run` in a fresh clone, empty
-HOME, 8 cores) took {CI_TIME} at commit {CI_COMMIT}, with the model bench and five planted
-faults; `signoff run signoff/lean.toml` is {LEAN_TIME} of it. The bound is 20 minutes. `make` in the
-same clone took {MAKE_TIME} and ended with the table and its misses marked.
+HOME, 8 cores) took 14 min 16 s at commit ad87707, with the model bench and five planted
+faults; `signoff run signoff/lean.toml` is 13 minutes of it (524 s of rows, 257 s of faults).
+The bound is 20 minutes. `make` in the same clone, with an empty HOME, took 7 min 11 s and
+ended with the table and the line "Missed at tt: iq_stretch undershoot_noload psrr_peak
+noise_noload".
 
 ## 5 Open items
 

@@ -27,7 +27,7 @@ layout (capacitance only) and lean_iref and lean_pass from their schematics. "Sc
 block alone from its schematic. "Model" is the behavioural model of section 13, fitted from
 block runs at the same corner. The sign-off corners are tt (0.9 V, 27 C), ss_cold (ss, 0.8 V,
 0 C, passives high) and ff_hot (ff, 1.0 V, 70 C, passives low). The sign-off run is `signoff
-run signoff/lean.toml` inside `.ci/run` at commit {CI_COMMIT}.
+run signoff/lean.toml` inside `.ci/run` at commit ad87707.
 
 ## 2 Pins
 
@@ -37,7 +37,7 @@ The table gives each pin and what it needs from the chip around LEAN.
 |---|---|---|---|
 | VIN | supply | input, 0.8 to 1.0 V | decoupled at the chip level as any supply; no capacitor is needed at VOUT |
 | VSS | supply | ground | |
-| VREF | input | reference, the output's target | source impedance up to 1 MOhm (a picoampere reference). The pin draws 0.08 pA at tt, 0.02 pA at ss_cold and 7.2 pA at ff_hot (vref bench, `signoff sim records/dynamics.toml vref`, extracted), which is 7.2 uV of error through 1 MOhm |
+| VREF | input | reference, the output's target | source impedance up to 1 MOhm (a picoampere reference). The pin draws 0.06 pA at tt, 0.01 pA at ss_cold and 6.2 pA at ff_hot (vref bench, `signoff sim records/dynamics.toml vref --corner tt,ss_cold,ff_hot`, extracted), which is 6.2 uV of error through 1 MOhm |
 | VOUT | output | regulated output, VREF | 10 to 200 pF to VSS including the load's own capacitance (section 7) |
 | VSNS | input | the loop's sense input, M2B's n-well | tie to VOUT at the load |
 | TRIM4..TRIM0 | input | trim code, 5-bit two's complement, TRIM4 the sign | static CMOS levels, each driven to VIN or VSS. A pin left between the rails draws shoot-through current in its bit inverter. All zeros is untrimmed |
@@ -68,9 +68,9 @@ sign-off run unless its source column says otherwise.
 |---|---|---|---|---|---|---|---|
 | Quiescent current | no load, 27 C | 95.5 | | | 150 max | nA | iq |
 | Quiescent current | no load, 70 C | | | 2.53 | 2.5 max (project), missed | uA | iq |
-| \|VOUT - VREF\| untrimmed | 10 uA, VREF 0.4 / 0.7 V | 0.07 / 0.09 | 0.02 / 0.13 | 0.55 / 0.63 | 5 (tt), 10 max | mV | reg |
-| Offset sigma untrimmed | 10 uA, 30 samples | 2.32 | 2.55 | 2.12 | 9 max (tt) | mV | offset; ss_cold, ff_hot from `make statistics` |
-| \|VOUT - VREF\| after trim | 10 uA, 30 samples, worst | 1.37 | 2.18 | 2.07 | 4 max | mV | trim |
+| \|VOUT - VREF\| untrimmed | 10 uA, VREF 0.4 / 0.7 V | 0.06 / 0.08 | 0.07 / 0.08 | 0.55 / 0.63 | 5 (tt), 10 max | mV | reg |
+| Offset sigma untrimmed | 10 uA, 30 samples | 2.31 | 2.55 | 2.12 | 9 max (tt) | mV | offset; ss_cold, ff_hot from `make statistics` |
+| \|VOUT - VREF\| after trim | 10 uA, 30 samples, worst | 1.38 | 1.76 | 2.07 | 4 max | mV | trim |
 | Trim step | code to code, least / greatest | 1.94 / 2.00 | 1.75 / 1.81 | 2.22 / 2.32 | 1.7 min, 2.5 max | mV | trimstep |
 | Load regulation | 1 to 200 uA | 0.003 | 0.008 | 0.024 | 6 max | mV | load |
 | Line regulation | VIN 0.8 to 1.0 V, 10 uA | 0.083 | 0.098 | 0.051 | 5 max | mV | line |
@@ -78,9 +78,9 @@ sign-off run unless its source column says otherwise.
 | Phase margin | no load | 80.2 | 84.0 | 79.4 | 45 min | deg | stb |
 | Gain margin | no load / 1 uA / 200 uA | 27.4 / 38.2 / 49.9 | 23.0 / 39.0 / 48.5 | 46.9 / 46.2 / 51.5 | 6 min | dB | stb |
 | Loop crossover | 1 uA | 0.56 | 0.38 | 0.75 | | kHz | stb |
-| Undershoot | 1 to 200 uA in 100 us | 31.9 | 31.5 | 40.3 | 80 max | mV | step |
+| Undershoot | 1 to 200 uA in 100 us | 31.9 | 31.7 | 40.3 | 80 max | mV | step |
 | Undershoot | 0 to 200 uA in 100 us | 185 | 214 | 76.5 | 80 max, missed | mV | step |
-| Overshoot | 200 to 1 uA in 100 us, VREF 0.4 / 0.7 V | 27.2 / 22.8 | 27.6 / 21.5 | 52.9 / 41.9 | 80 max | mV | step |
+| Overshoot | 200 to 1 uA in 100 us, VREF 0.4 / 0.7 V | 27.2 / 22.8 | 27.7 / 21.6 | 52.9 / 41.9 | 80 max | mV | step |
 | Overshoot | 200 uA to no load in 100 us, VREF 0.4 / 0.7 V | 57.5 / 49.1 | 60.6 / 47.0 | 73.8 / 57.9 | 80 max | mV | step |
 | Line step | VIN 0.8 to 1.0 V and back in 10 us, 10 uA | 5.6 | 6.7 | 8.1 | 100 max | mV | linestep |
 | Start-up settling | VIN ramp 0.1 ms | 0.36 | 0.62 | 0.54 | 5 max | ms | startup |

@@ -578,7 +578,7 @@ The fix that follows is a cascode MDC (nfet_01v8_lvt 6/0.5, gate VCN) between st
 | the same with Cc1 9 pF (was 5.4) | +0.12 dB (ss_cold, 200 uA) | 30.6 dB | -1.02 dB (ss_cold, 10 pF, VREF 0.4 V) | 7.1 dB | 57.9 / 54.7 mV; at ss_cold, VREF 0.7 V VOUT had not settled when the step began |
 | Cc2 5.4 pF alone | -0.70 dB (ff_hot, 200 uA) | 21.1 dB (ss_cold, 10 uA) | -12.2 dB (ss_cold, 200 pF, VREF 0.4 V) | 2.3 dB, under the row | 56.7 / 57.2 mV |
 
-The cascode with CFF meets psrr_peak and psrr_10khz, but Cc2 at 1.8 pF takes the no-load gain margin at 200 pF under 6 dB. A larger Cc1 gives it back (7.1 dB) and leaves the no-load rejection at -1.0 dB, still a miss. That version slows the outer loop to 0.6 times its crossover, so the step bench's 2 ms before the step is too short at ss_cold, VREF 0.7 V (VOUT 9 mV low and still moving), and it adds a port (VCN) to lean_stage2 and 4.9 pF of MIM to lean_ea, which is a change of the drawn block and of its architecture. It is kept as the candidate for a later change with its own review and layout, and psrr_peak, psrr_10khz and psrr_peak_noload stay listed with these attempts. The runs were made before the leak sink's change of 7.6, which does not touch stage 2.
+The cascode with CFF meets psrr_peak and psrr_10khz, but Cc2 at 1.8 pF takes the no-load gain margin at 200 pF under 6 dB. A larger Cc1 gives it back (7.1 dB) and leaves the no-load rejection at -1.0 dB, still a miss. That version slows the outer loop to 0.6 times its crossover, so the step bench's 2 ms before the step (4 ms since 13.4) was too short at ss_cold, VREF 0.7 V (VOUT 9 mV low and still moving), and it adds a port (VCN) to lean_stage2 and 4.9 pF of MIM to lean_ea, which is a change of the drawn block and of its architecture. It is kept as the candidate for a later change with its own review and layout, and psrr_peak, psrr_10khz and psrr_peak_noload stay listed with these attempts. The runs were made before the leak sink's change of 7.6, which does not touch stage 2.
 
 The pending list gives these attempts' best figures for each row.
 
