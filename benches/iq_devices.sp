@@ -41,7 +41,7 @@ meas tran vpp   pp  v(vout) from=5m to=6m
 meas tran vr    avg v(vrefs) from=5m to=6m
 meas tran imp   find @m.xpass.xmp.msky130_fd_pr__pfet_01v8_lvt[id]   at=6m
 meas tran imin  find @m.xpass.xmimin.msky130_fd_pr__nfet_01v8[id]    at=6m
-meas tran imlk  find @m.xpass.xmlk.msky130_fd_pr__nfet_01v8_lvt[id]      at=6m
+meas tran imlk  find @m.xpass.xmlk.msky130_fd_pr__nfet_01v8_lvt[id] at=6m
 meas tran imdis find @m.xpass.xmdis.msky130_fd_pr__pfet_01v8_lvt[id] at=6m
 meas tran impl  find @m.xpass.xmpl.msky130_fd_pr__pfet_01v8_lvt[id]  at=6m
 meas tran ima1  find @m.xea.xs2.xma1.msky130_fd_pr__nfet_01v8_lvt[id] at=6m
