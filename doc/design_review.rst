@@ -564,3 +564,9 @@ a row says schematic.
      - MWX (gate O1) holds DN down while the loop pulls VOUT down (design notes 14.8).
      - Rows startup_noload and powerup_noload print a figure at every corner; the 10 ms ramp
        reads 78.7 mV at worst.
+   * - G2
+     - Datasheet, README and pending gave the every-loop margin, start-up overshoot, wake dip
+       and start-up settling under fewer conditions than they hold.
+     - Text
+     - Light load, loaded start-up, the 0.2 us step and the current settling stated.
+     - Runs named in the datasheet.

@@ -94,7 +94,7 @@ where it falls.
 | Project: VOUT still with no load (noload_still) | 1 mV | 0.083 mV | ss_cold | extracted |
 | Project: overshoot on release to 1 uA and to no load, VREF 0.4/0.7 V (overshoot) | 80 mV | 77.3 mV | ss_cold, to no load, VREF 0.4 V | extracted |
 | Project: undershoot from no load, 100 us edges (undershoot_noload) | 80 mV | 99.5 mV, missed | tt | extracted |
-| Project: dip from no load, 1 us edge, VREF 0.4/0.7 V (wake_fast) | 250 mV | 221.7 mV | tt | extracted |
+| Project: dip from no load, 1 us edge, VREF 0.4/0.7 V (wake_fast) | 250 mV | met with the bench's 0.2 us step, which misreads it (254.0 mV with a 0.01 us step, not shown met, datasheet section 4) | ss_cold, VREF 0.4 V | extracted |
 | Project: overshoot on the return to no load, 1 us edge (wake_fast_return) | 100 mV | 148.6 mV, missed | ss_cold, VREF 0.4 V | extracted |
 | Project: line step 0.8 to 1.0 V in 10 us (line_step) | 100 mV | 7.07 mV | ff_hot | extracted |
 | Project: start-up peak, no load, 10 pF, VREF 0.4 V (startup_noload) | 80 mV | 351.8 mV, missed | ss_cold, 0.1 ms ramp | extracted |
@@ -185,10 +185,17 @@ powerup_noload".
   the sweep of its rest current is the recorded attempt (design notes 14.4).
 - The return from 200 uA to no load with a 1 us edge, 148.6 mV against 100 mV (design notes
   14.5).
-- The loops that Cc1 and Cc2 close around MP, 6.7 deg of phase margin with no load at
-  ss_cold (design notes 14.6).
-- Start-up and power-up with no load at 10 pF, VREF 0.4 V, 351.8 mV over VREF on a 0.1 ms
-  ramp (design notes 14.9); the enable's hold of G is the planned fix.
+- The dip on waking with a 1 us edge: the wake bench's 0.2 us step reads it met, but at
+  ss_cold it reads 254.0 mV against 250 mV with a 0.01 us step and still grows with finer
+  steps (datasheet section 4).
+- The loops that Cc1 and Cc2 close around MP keep under 45 deg of phase margin with no
+  load (6.7 deg at ss_cold), at light load (1 uA at tt and ss_cold, 10 uA at every corner,
+  50 or 200 pF, 16.5 deg at worst) and at ff_hot, 200 uA, 200 pF, and small load steps
+  ring there (design notes 14.6, datasheet section 7).
+- Start-up and power-up at VREF 0.4 V overshoot with or without a load: 351.8 mV over VREF
+  with no load at 10 pF and 247.8 mV with 200 uA at 50 pF on a 0.1 ms ramp, and 105.3 mV
+  with 200 uA on a 10 ms ramp, all at ss_cold (design notes 14.9, datasheet section 12). The
+  enable's hold of G is the planned fix.
 - VIN ripple near 2.7 MHz at 200 uA, -0.79 dB (design notes 14.7).
 - The quiescent current at ff_hot, 2.57 uA against the project's 2.5 uA: MP's own leak is
   the floor (four recorded attempts, design notes 7.4 and 7.6).

@@ -84,10 +84,10 @@ sign-off run unless its source column says otherwise.
 | Phase margin, outer loop | 1 uA / 200 uA | 85.2 / 85.3 | 86.7 / 86.8 | 82.3 / 81.8 | 45 min | deg | stb |
 | Phase margin, outer loop | no load | 83.6 | 86.0 | 83.4 | 45 min | deg | stb |
 | Gain margin, outer loop | no load / 1 uA / 200 uA | 26.7 / 38.3 / 48.9 | 21.0 / 39.0 / 47.9 | 46.5 / 48.5 / 49.9 | 6 min | dB | stb |
-| Phase margin, every loop through VOUT | no load / 200 uA, 10 to 200 pF, least | 38.6 / 46.6 | 6.7 / 70.9 | 109.1 / 30.2 | 45 min (project), missed | deg | loopgain |
+| Phase margin, every loop through VOUT | no load / 200 uA, 10 to 200 pF, least (1 and 10 uA in section 7) | 38.6 / 46.6 | 6.7 / 70.9 | 109.1 / 30.2 | 45 min (project), missed | deg | loopgain |
 | Undershoot | 1 to 200 uA in 100 us | 48.6 | 48.3 | 39.8 | 80 max | mV | step |
 | Undershoot | 0 to 200 uA in 100 us | 99.5 | 98.7 | 85.7 | 80 max (project), missed | mV | step |
-| Dip on waking | 0 to 200 uA in 1 us, VREF 0.4 / 0.7 V | 199.8 / 221.7 | 206.7 / 201.4 | 173.6 / 155.2 | 250 max (project) | mV | wake |
+| Dip on waking | 0 to 200 uA in 1 us, VREF 0.4 / 0.7 V, 0.2 us time step, misread | 199.8 / 221.7 | 206.7 / 201.4 | 173.6 / 155.2 | 250 max (project) | mV | wake |
 | Overshoot on the return | 200 uA to 0 in 1 us, VREF 0.4 / 0.7 V | 119.1 / 109.0 | 148.6 / 103.4 | 74.1 / 76.3 | 100 max (project), missed | mV | wake |
 | Overshoot | 200 to 1 uA in 100 us, VREF 0.4 / 0.7 V | 41.8 / 34.7 | 43.0 / 31.8 | 50.2 / 40.2 | 80 max | mV | step |
 | Overshoot | 200 uA to no load in 100 us, VREF 0.4 / 0.7 V | 69.1 / 61.9 | 77.3 / 62.3 | 67.6 / 51.8 | 80 max | mV | step |
@@ -99,6 +99,14 @@ sign-off run unless its source column says otherwise.
 | Supply rejection, least | no load, 10 to 200 pF, both VREF | 5.6 | 0.16 | 4.9 | 0 min (project) | dB | psrr |
 | Output noise | 10 Hz to 10 kHz, 10 uA | 117.1 | 111.6 | 128.2 | 150 max (stretch) | uVrms | noise |
 | Model against transistors | VOUT - VREF, 1 to 200 uA | 0.016 | 0.624 | 0.030 | 1 max | mV | model |
+
+The wake bench steps time by 0.2 us, five points on the 1 us edge, and so misreads the dip
+on waking, by up to 42 mV and mostly low. With a 0.05 us step the dip reads 212.8 / 212.9 mV
+at tt, 245.0 / 243.7 mV at ss_cold and 190.2 / 190.7 mV at ff_hot (VREF 0.4 / 0.7 V). At
+ss_cold it still grows with finer steps, to 249.8 / 249.2 mV at 0.02 us and 254.0 / 252.7 mV
+at 0.01 us, over the 250 mV limit (scratch copies of the wake deck with each `tran` step,
+`signoff sim signoff/lean.toml wake` at commit adcd18b, extracted). The worst dip is at
+ss_cold, and the row wake_fast, met with the bench's step, is not shown met there.
 
 The load and line benches read levels held 2 ms, so with Cc1 at 9.1 pF their figures hold
 part of the loop's settling tail at ss_cold (design notes 14.10); they are bounds. At VREF 0.4
@@ -174,8 +182,14 @@ capacitance, VREF 0.4 and 0.7 V, in the CI run (stb and loopgain benches, extrac
 | loopgain (every loop) | no load, 10 to 200 pF | 38.6 | 6.7 | 109.1 | pm_vout, 45 deg, listed |
 | loopgain (every loop) | 200 uA, 10 to 200 pF | 46.6 | 70.9 | 30.2 | pm_vout, 45 deg, listed |
 
-With no load at ss_cold the inner loops keep only 7 to 24 deg, and small steps there ring at
-their crossover (4 to 18 kHz) before they settle; the outer loop, the regulation and the
+The inner loops keep under 45 deg at light load as well as with no load, and small load
+steps ring at their crossover before they settle. With no load at ss_cold they keep 7 to 24
+deg (crossover 4 to 18 kHz). The row runs no load and 200 uA only. At 1 and 10 uA the
+loopgain bench misses 45 deg at 50 and 200 pF: at 1 uA at tt and ss_cold, at 10 uA at every
+corner (at ss_cold only at 200 pF), with 16.5 deg at worst (tt, 1 uA, 200 pF, VREF 0.7 V) and
+24.4 deg at tt, 1 uA, 50 pF, VREF 0.7 V, where the crossover is near 88 kHz. At 10 pF these
+loads hold 45 deg (`signoff sim signoff/lean.toml loopgain --at iload=1e-6,1e-5` at tt,
+ss_cold and ff_hot, commit adcd18b, extracted). The outer loop, the regulation and the
 transients above hold. The gain margin of every loop is not limited: no phase crossing of
 -180 deg lies above the first unity crossing (row gm_vout). The plot and the load
 capacitance table below are from `make dynamics` at commit d684879, before the change of G's
@@ -220,11 +234,12 @@ The plot gives VOUT on a VIN step from 0.8 to 1.0 V and back with 10 us edges at
 ![Line step](plots/line_step.png)
 
 A load that wakes from no load is met by the wake path in stage 2: while VOUT falls fast it
-pulls G down with microamperes, and while VOUT rises fast the return path pulls G up; at
-rest neither carries current past its threshold. The table gives the dip of VOUT as the load
-steps from none to 200 uA and its overshoot as it returns, for edges of 1, 10 and 100 us at
-10 and 50 pF, VREF 0.7 V (wake bench, `make wake` at commit fe1162e, extracted; the record is
-doc/wake.md).
+pulls G down with microamperes, and while VOUT rises fast the return path pulls G up; at rest
+neither carries current past its threshold. The table gives the dip of VOUT as the load steps
+from none to 200 uA and its overshoot as it returns, for edges of 1, 10 and 100 us at 10 and
+50 pF, VREF 0.7 V (wake bench, `make wake` at commit fe1162e, extracted; the record is
+doc/wake.md). The bench steps time by 0.2 us, so the dips of the 1 us column are misread at
+both capacitances (section 4).
 
 | Corner | Load capacitance | Dip, 1 / 10 / 100 us | Return, 1 / 10 / 100 us |
 |---|---|---|---|
@@ -235,11 +250,13 @@ doc/wake.md).
 | ff_hot | 10 pF | 189 / 118 / 86 mV | 104 / 65 / 44 mV |
 | ff_hot | 50 pF | 155 / 121 / 89 mV | 76 / 48 / 40 mV |
 
-The rows hold the 1 us step at 50 pF: wake_fast (250 mV) is met at every corner and both VREF
-(221.7 mV at worst in the CI run); wake_fast_return (100 mV) and the step with 100 us edges,
+The rows hold the 1 us step at 50 pF. wake_fast (250 mV) reads met at every corner and both
+VREF with the bench's 0.2 us step, but at ss_cold the dip reads 254.0 mV with a 0.01 us step
+and is not shown met (section 4). wake_fast_return (100 mV) and the step with 100 us edges,
 undershoot_noload (80 mV), miss and are listed (section 15). At VREF 0.4 V the return
-overshoots up to 148.6 mV at ss_cold. The plot gives the dip against the edge, and the
-waveform of VOUT and G on the 1 us step at tt, 50 pF (same run).
+overshoots up to 148.6 mV at ss_cold. The plot gives the dip against the edge, its 1 us points
+read with the same 0.2 us step, and the waveform of VOUT and G on the 1 us step at tt, 50 pF
+(same run).
 
 ![Dip from no load against the edge](plots/wake_dip.png)
 
@@ -307,7 +324,8 @@ LEAN has no enable. Its reference starts on its own as VIN rises, and VOUT follo
 both are up. The table gives both orders of power-up at 10 uA and 50 pF, each source ramped
 in 100 us and the second one 2 ms after the first (powerup bench, `make dynamics` at commit
 d684879, before the change of G's drive, extracted). Settling is counted from the end of
-the second ramp to within 15 mV of VREF.
+the second ramp to within 15 mV of VREF. Its settling times are shorter than this design's
+(section 4 gives the start-up settling of the CI run).
 
 | Corner | Order | VOUT peak while VREF is 0 V | VOUT at VREF's edge | Overshoot | Settling |
 |---|---|---|---|---|---|
@@ -318,21 +336,25 @@ the second ramp to within 15 mV of VREF.
 | ss_cold | VIN, then VREF | 532 mV | 21.5 mV | 0.1 mV | 2.18 ms |
 | ff_hot | VIN, then VREF | 459 mV | 177 mV | 9.0 mV | 1.37 ms |
 
-With VREF already up, VOUT settles within 0.62 ms of VIN's ramp. With VIN up first and VREF
-still at 0 V, VOUT rises to about 0.5 V during VIN's ramp and falls back toward 0 V, to 177 mV
-at ff_hot by the time VREF arrives (design notes 11.2). The readout domain should be held in
-reset until VREF is up. The start-up row holds ramps of 0.1 and 10 ms with VREF present
-(0.62 ms at worst).
+With VREF already up, VOUT settles in the start-up settling time of section 4, 1.52 ms at
+worst (ss_cold, 10 uA, 0.1 ms ramp). With VIN up first and VREF still at 0 V, VOUT rises to
+about 0.5 V during VIN's ramp and falls back toward 0 V, to 177 mV at ff_hot by the time VREF
+arrives (design notes 11.2). The readout domain should be held in reset until VREF is up. The
+start-up row holds ramps of 0.1 and 10 ms with VREF present (1.52 ms at worst, section 4).
 
 ![Power-up](plots/powerup.png)
 
-With no load and 10 pF at VREF 0.4 V VOUT overshoots on a fast start: 351.8 mV at ss_cold on a
-0.1 ms VIN ramp and 360.4 mV with VREF first and VIN 2 ms later (rows startup_noload and
-powerup_noload, CI run; 236 mV at ss_cold before the change). G lags VIN until the reference
-is up, MP conducts and nothing takes VOUT's charge with no load, and the wake path fires
-before its threshold's reference is up (design notes 14.9). On a 10 ms ramp the peak is
-78.7 mV at worst. The enable of the next release holds G and the wake path until the bias is
-up.
+At VREF 0.4 V VOUT overshoots on start-up with a load as well as without one. With no load and
+10 pF it rises 351.8 mV over VREF at ss_cold on a 0.1 ms VIN ramp and 360.4 mV with VREF first
+and VIN 2 ms later (rows startup_noload and powerup_noload, CI run; 236 mV at ss_cold before
+the change). The rows run no load at 10 pF only. With 200 uA drawn (the bench's 2 kOhm load)
+and 50 pF, VOUT rises 247.8, 131.0 and 47.3 mV over VREF at ss_cold, tt and ff_hot on the
+0.1 ms ramp, and 105.3 mV at ss_cold on the 10 ms ramp (`signoff sim signoff/lean.toml startup
+--at vref=0.4,0.7 --at iload=2e-4 --at cload=50e-12 --at tramp=1e-4,1e-2` at the three
+corners, commit adcd18b, extracted). G lags VIN until the reference is up, so MP conducts, and
+the wake path fires before its threshold's reference is up (design notes 14.9). At VREF 0.7 V
+the same run reads 5.4 mV at most. The enable of the next release holds G and the wake path
+until the bias is up.
 
 ## 13 Model
 
@@ -411,12 +433,19 @@ The table gives the stretch rows, which gate nothing, with their gaps.
 The following items are open and stand in `signoff/pending`:
 
 - A load step from no load to 200 uA with 100 us edges undershoots by 99.5 mV at worst
-  against 80 mV (214 mV before the wake path); the 1 us wake itself is met (section 8). The
-  return from 200 uA to no load with a 1 us edge overshoots 148.6 mV at worst against 100 mV.
-- The loops that Cc1 and Cc2 close around MP keep only 6.7 deg of phase margin with no load
-  at ss_cold (section 7).
+  against 80 mV (214 mV before the wake path). The return from 200 uA to no load with a 1 us
+  edge overshoots 148.6 mV at worst against 100 mV.
+- The dip on waking with a 1 us edge reads met with the wake bench's 0.2 us step, but at
+  ss_cold it reads 254.0 mV against 250 mV with a 0.01 us step and still grows with finer
+  steps (section 4).
+- The loops that Cc1 and Cc2 close around MP keep under 45 deg of phase margin with no load
+  (6.7 deg at ss_cold), at light load (1 uA at tt and ss_cold, 10 uA at every corner, 50 or
+  200 pF, 16.5 deg at worst) and at ff_hot, 200 uA, 200 pF. Small load steps ring there
+  (section 7).
 - VIN ripple near 2.7 MHz at 200 uA reaches VOUT at -0.79 dB (section 9).
-- With no load and 10 pF at VREF 0.4 V VOUT overshoots on a fast start (section 12).
+- At VREF 0.4 V VOUT overshoots on start-up with or without a load: 351.8 mV with no load
+  at 10 pF and 247.8 mV with 200 uA at 50 pF on the 0.1 ms ramp, and 105.3 mV with 200 uA on
+  the 10 ms ramp, all at ss_cold (section 12).
 - The quiescent current at ff_hot is 2.57 uA against the project's 2.5 uA; it is MP's own
   leak and the sink's margin over it (section 11).
 - At the corner crossings (`make crossings`, before the change of G's drive) the cascode
